@@ -1,0 +1,184 @@
+"""Figures of the BOMAC testbenches, from the files their decks write."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+from .loop import loop_figures, middlebrook
+from .transient import require_decay, settling_time
+from .wrdata import read_wrdata
+
+# ngspice lines that void a figure even where the run went on
+TROUBLE = re.compile(r"source stepping failed|transient op|timestep too small|no convergence"
+                     r"|simulation\(s\) aborted|error", re.IGNORECASE)
+
+# a failed gmin step or a singular matrix is trouble unless a later stepping method completes
+RECOVERABLE = re.compile(r"gmin stepping failed|singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
+
+WAKE_BAND = 4e-3
+BIAS_BAND = 1e-3
+BIAS_NODES = ["v(ibias)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)",
+              "v(xdut.xclassab.vabp)", "v(xdut.xclassab.vabn)"]
+
+
+def check_log(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    text = log.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{log}: empty file")
+    unresolved = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        # the title that ngspice echoes is free text
+        if line.startswith("Circuit:"):
+            continue
+        if TROUBLE.search(line):
+            raise MeasureError(f"{log}:{number}: {line.strip()}")
+        if RECOVERABLE.search(line) and unresolved is None:
+            unresolved = (number, line.strip())
+        elif RECOVERED.search(line):
+            unresolved = None
+        elif line.startswith("No. of Data Rows") and unresolved:
+            break
+    if unresolved:
+        raise MeasureError(f"{log}:{unresolved[0]}: {unresolved[1]}")
+
+
+def corner_vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def loop_gain(folder, voltage_file, current_file):
+    tv = read_wrdata(Path(folder) / voltage_file, ["tv"])
+    ti = read_wrdata(Path(folder) / current_file, ["ti"])
+    if not np.array_equal(tv["frequency"], ti["frequency"]):
+        raise MeasureError(f"{voltage_file} and {current_file} have different frequencies")
+    return loop_figures(tv["frequency"], middlebrook(tv["tv"], ti["ti"]))
+
+
+def require_length(t, stop):
+    if t[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before {stop:g} s")
+
+
+def mean_over(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+# Benches
+
+def iq(folder):
+    data = read_wrdata(Path(folder) / "iq.txt", ["vdd#branch", "v(out)"])
+    t = data["time"]
+    require_length(t, 200e-6)
+    if abs(data["v(out)"][-1] - 0.4) > 0.02:
+        raise MeasureError(f"follower rests at {data['v(out)'][-1]:.4f} V, not near 0.4 V")
+    return {"idd_ua": -mean_over(t, data["vdd#branch"], 150e-6, 200e-6) * 1e6}
+
+
+def pd(folder):
+    data = read_wrdata(Path(folder) / "pd.txt", ["vdd#branch", "vforce#branch"])
+    supply = -data["vdd#branch"]
+    pin = data["vforce#branch"]
+    return {"idd_na": float(supply[np.argmax(np.abs(supply))]) * 1e9,
+            "ileak_na": float(pin[np.argmax(np.abs(pin))]) * 1e9}
+
+
+def loop(folder):
+    states = {0: "unloaded", 1: "sink", 2: "source"}
+    figures = {}
+    margins = {}
+    for state, name in states.items():
+        result = loop_gain(folder, f"loop_v{state}", f"loop_i{state}")
+        step = read_wrdata(Path(folder) / f"step{state}", ["v(out)"])
+        require_decay(step["time"], step["v(out)"], 1e-6, 10e-3)
+        margins[name] = (result.pm, result.gm)
+        if state == 0:
+            figures["ugb_khz"] = result.ugb / 1e3
+            figures["a0_db"] = result.a0
+    for name, (pm, gm) in margins.items():
+        figures[f"pm_{name}_deg"] = pm
+        figures[f"gm_{name}_db"] = gm
+    figures["pm_loaded_deg"] = min(margins["sink"][0], margins["source"][0])
+    figures["gm_loaded_db"] = min(margins["sink"][1], margins["source"][1])
+    figures["pm_deg"] = min(pm for pm, _ in margins.values())
+    figures["gm_db"] = min(gm for _, gm in margins.values())
+    return figures
+
+
+def iout(folder):
+    source = read_wrdata(Path(folder) / "iout_source.txt", ["source"])["source"]
+    sink = read_wrdata(Path(folder) / "iout_sink.txt", ["sink"])["sink"]
+    return {"source_ua": float(source[-1]) * 1e6, "sink_ua": float(sink[-1]) * 1e6}
+
+
+def wake(folder):
+    data = read_wrdata(Path(folder) / "wake.txt", ["v(out)", "v(en)"] + BIAS_NODES)
+    t = data["time"]
+    vdd = corner_vdd()
+    edge = crossing(t, data["v(en)"], vdd / 2)
+    figures = {"wake_us": settling_time(t, data["v(out)"], 0.4, WAKE_BAND, edge) * 1e6}
+
+    # each bias gate within 1 mV of its final value, so each mirrored current is within 3%
+    bias = [settling_time(t, data[node], data[node][-1], BIAS_BAND, edge) for node in BIAS_NODES]
+    figures["bias_us"] = max(bias) * 1e6
+    return figures
+
+
+def crossing(t, v, level):
+    above = np.flatnonzero(v >= level)
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError(f"enable never rises through {level:g} V")
+    i = above[0]
+    return float(t[i - 1] + (level - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1]))
+
+
+def offset(folder):
+    data = read_wrdata(Path(folder) / "offset.txt", ["vos"])
+    return {"vos_mv": float(data["vos"][-1]) * 1e3}
+
+
+def follower(folder):
+    data = read_wrdata(Path(folder) / "follower.txt", ["v(out)", "v(in_source)"])
+    t = data["time"]
+    require_length(t, 3e-3)
+    third = (t >= 2e-3) & (t <= 3e-3)
+    if third.sum() < 100:
+        raise MeasureError("the third period holds fewer than 100 samples")
+    error = data["v(out)"][third] - data["v(in_source)"][third]
+    return {"error_mv": float(np.max(np.abs(error))) * 1e3}
+
+
+def icmr(folder):
+    data = read_wrdata(Path(folder) / "icmr_dc.txt", ["v(out)"])
+    vos = data["v(out)"] - corner_vdd() / 2
+    ugb = [loop_gain(folder, f"icmr_v{end}", f"icmr_i{end}").ugb for end in (0, 1)]
+    return {"vos_max_mv": float(np.max(np.abs(vos))) * 1e3,
+            "ugb_bottom_khz": ugb[0] / 1e3, "ugb_top_khz": ugb[1] / 1e3,
+            "ugb_min_khz": min(ugb) / 1e3}
+
+
+def noise(folder):
+    data = read_wrdata(Path(folder) / "noise.txt", ["inoise_spectrum"])
+    f = data["frequency"]
+    if not f[0] <= 1e3 <= f[-1]:
+        raise MeasureError("the noise sweep does not reach 1 kHz")
+    if (data["inoise_spectrum"] <= 0).any():
+        raise MeasureError("the noise density is zero or negative")
+    density = np.exp(np.interp(np.log(1e3), np.log(f), np.log(data["inoise_spectrum"])))
+    return {"vn_nv": float(density) * 1e9}
+
+
+BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "offset": offset,
+           "follower": follower, "icmr": icmr, "noise": noise}

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each failure met while bringing the amplifier up at tt, with its cause and fix.
+Runs are ngspice operating points of the follower at 0.4 V unless a bench is named.
+
+Bias and operating point
+------------------------
+
+**The sinks ran from a floating gate.** The first netlist had vbn as a port of
+bomac_bias apart from the reference diode's node, so nothing drove it. The ibias
+pin is now the reference diode's node and is wired as vbn.
+
+**The fold nodes sat at 40 mV and the sinks were in triode.** vbnc came from one
+diode-connected 4 um NMOS at 100 nA, which gave 0.29 V against the 0.43 V needed.
+vbnc now comes from a replica of the cascodes at their current density, stacked on
+a long foot diode, so the fold nodes sit at the foot's Vgs (0.19 to 0.21 V).
+
+**The top mirror sat at the edge of triode** (Vsd 0.124 V against a Vdsat of
+0.131 V). vbpc was too high. The vbpc diode was made narrower and longer, and the
+mirror wider, which moved it to gm/ID 21 and 0.17 V of Vsd.
+
+**Mirrored currents were 10% off.** A 0.31 um reference finger against a 5 um
+sink showed the narrow-width effect (1.75 uA instead of 1.6 uA). Each sink is now
+sixteen fingers of the reference's own width and length.
+
+**The tail ran 16% high** (1.33 uA). The PMOS reference diode is fed by a long
+NMOS mirror at 0.77 V of Vds against the reference diode's 0.25 V, and that NMOS
+has an intrinsic gain of only 40 to 80. The tail was cut from twelve fingers to
+ten (1.16 uA), which keeps the sinks 0.4 uA above it.
+
+**Iq was 3.0 uA.** The class-AB pair at three times its stack diodes gave 50% more
+than the weak-inversion estimate, because the loop runs in moderate inversion. At
+twice the stack diodes Iq is 2.0 uA.
+
+Measurement
+-----------
+
+**The DC gain read 2 dB low.** The loop sweep began at 10 Hz, which is above the
+dominant pole (about 16 Hz at 84 dB and 280 kHz). The loop and icmr sweeps now
+begin at 0.01 Hz.
+
+**Every offset sample needed gmin or source stepping, and one read as failed.**
+The log check treated any failed gmin step as a failed operating point, even when
+source stepping then converged. It now fails only when no stepping method
+completes, or on a transient operating point.
+
+Stretch rows
+------------
+
+**Open-loop DC gain (stretch, 90 dB).** The first cut gave 85.6 dB at tt
+(loop bench, 20 pF, measured from 0.01 Hz). Three attempts followed:
+
+1. NMOS cascodes from L = 0.5 um to 1 um, with a larger pair, mirror and sinks:
+   85.4 dB.
+2. NMOS cascodes at 2 um and MN_out at 0.18 um: 87.3 dB. The shorter MN_out Vgs
+   then left the NMOS cascode 2 mV above Vdsat, and the power-down current at
+   ff_1p32V_70C doubled (9.8 to 19.4 nA), so MN_out went back to 0.13 um.
+3. Sinks at L = 10 um and mirrors at 6 um: 88.5 dB. The 2 um cascodes had an fT
+   of a few tens of MHz, and in the loaded state at 0.15 V with 5 pF the gain
+   margin fell to 2.2 dB at tt. The cascodes went back to 0.5 um, which gives
+   84.9 dB at tt.
+
+The gain is set by the fold node (the sinks' intrinsic gain is about 44 in this
+kit) and by the 0.13 um output NMOS, whose gain of 14 is fixed by its leakage.
+The row stays open with 84.9 dB at tt.
+
+**Input noise at 1 kHz (stretch, 250 nV/rtHz).** Flicker noise of the pair,
+mirror and sinks set the first cut's 484 nV/rtHz at tt. Three attempts:
+
+1. Pair to 32 um2 a side, mirror to 126 um2, sinks to 84 um2: 268 nV/rtHz.
+2. The cascode and output changes of the gain attempts above: 268 nV/rtHz.
+3. Sinks to 160 um2 at L = 10 um, mirror to 252 um2 at L = 6 um: 232 nV/rtHz.
+
+The row is met at tt and ss_1p08V_0C, and missed at ss_1p08V_70C (268 nV/rtHz)
+and ff_1p32V_70C (289 nV/rtHz). The noise contributions at 70 C have not been
+broken down yet.

@@ -1,0 +1,35 @@
+* BOMAC bias network
+.subckt bomac_bias vbn vbnc vbp vbpc en_i enb_i vdd vss
+
+* reference diode, 100 nA into the ibias pin
+* one finger of a stage 1 sink, so the sinks carry 16 x 100 nA
+XMN_ref vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
+
+* PMOS reference
+* One finger of the tail. It carries 116 nA, because its NMOS mirror sits at 0.77 V
+* against the diode's 0.25 V, and the tail is sized for that.
+XMP_ref vbp vbp vdd vdd sg13_lv_pmos w=0.4167u l=2u ng=1
+XMP_ref_sw vbp enb_i ref_d vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMN_ref_mir ref_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
+
+* NMOS cascode bias
+* a replica of the cascodes at their density on a long diode, which puts the fold
+* nodes at the diode's Vgs, 0.21 V
+XMP_bnc vbnc vbp vdd vdd sg13_lv_pmos w=0.4167u l=2u ng=1
+XMN_bnc vbnc vbnc bnc_s vss sg13_lv_nmos w=0.4u l=0.5u ng=1
+XMN_bnc_foot bnc_s bnc_s vss vss sg13_lv_nmos w=2u l=6u ng=1
+
+* PMOS cascode bias
+* a diode at gm/ID 9, 0.17 V above the cascodes' Vsg, sets the top mirror's Vsd
+XMP_bpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.15u l=3.5u ng=1
+XMN_bpc_sw vbpc en_i bpc_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN_bpc bpc_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
+
+* power-down clamps
+* The ibias pin goes to vss, so the bench current never reaches vdd. The series
+* switches keep vdd off the long NMOS mirrors, which leak up to 7 nA/um at ff_1p32V_70C.
+XMN_vbn_clamp vbn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP_vbp_clamp vbp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP_vbpc_clamp vbpc en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN_vbnc_clamp vbnc enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends bomac_bias

@@ -1,0 +1,26 @@
+* BOMAC class-AB control
+.subckt bomac_classab gp gn vbp vbn en_i enb_i vdd vss
+
+* floating pair, 0.29 uA (MP_ab) and 0.69 uA (MN_ab) at Iq
+* each is twice its stack's second diode, with the same source and bulk potentials
+XMP_ab gn vabp gp vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMN_ab gp vabn gn vss sg13_lv_nmos w=0.52u l=0.13u ng=1
+
+* PMOS stack, 0.21 uA
+* MP_d1 is MP_out / 8, so Iq = 8 x 2 x (0.2 uA)^2 / 0.5 uA = 1.3 uA in weak inversion
+* and 2.0 uA at tt, where the loop runs in moderate inversion
+XMP_d1 pstack pstack vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMP_d2 vabp vabp pstack vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMN_pstack_sw vabp en_i pstack_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN_pstack pstack_d vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
+
+* NMOS stack, 0.23 uA
+* MN_d1 is MN_out / 8, at the output's L of 0.13 um to track it over corners
+XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=0.8333u l=2u ng=2
+XMN_d2 vabn vabn nstack vss sg13_lv_nmos w=0.26u l=0.13u ng=1
+XMN_d1 nstack nstack vss vss sg13_lv_nmos w=0.26u l=0.13u ng=1
+
+* power-down clamps
+XMP_vabp_clamp vabp en_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN_vabn_clamp vabn enb_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends bomac_classab

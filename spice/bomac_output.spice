@@ -1,0 +1,19 @@
+* BOMAC output stage and compensation
+.subckt bomac_output out gp gn fp2 fn2 en_i enb_i vdd vss
+
+* output pair, Iq = 2.0 uA
+* MP_out: W/L 16 at gm/ID 22 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
+* leaks 1.1 nA with its gate at vdd at ff_1p32V_70C, and it sources 100 uA at 150 mV
+* MN_out: L = 0.13 um, where this kit's NMOS leaks least (1.7 nA/um at ff_1p32V_70C),
+* W/L 16 at gm/ID 23
+XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMN_out out gn vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
+
+* compensation, 5 pF each, returned to the cascode sources, so no feedforward zero
+XCc_p out fp2 cap_cmim w=57.7u l=57.7u
+XCc_n out fn2 cap_cmim w=57.7u l=57.7u
+
+* gate clamps
+XMP_gp_clamp gp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN_gn_clamp gn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends bomac_output

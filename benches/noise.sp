@@ -8,6 +8,7 @@ Iref bias_supply ibias 100n
 Ven en_source 0 {vdd}
 Xren en_source en 0 bench_res r=1k
 
+* the 1 kOhm source adds its own 4 nV/rtHz to the input-referred figure
 Vin in_source 0 dc 0.4 ac 1
 Xrin in_source inp 0 bench_res r=1k
 Xdut vdd 0 inp out out ibias en bomac

@@ -75,3 +75,13 @@ mirror and sinks set the first cut's 484 nV/rtHz at tt. Three attempts:
 The row is met at tt and ss_1p08V_0C, and missed at ss_1p08V_70C (268 nV/rtHz)
 and ff_1p32V_70C (289 nV/rtHz). The noise contributions at 70 C have not been
 broken down yet.
+
+Seen at other corners
+---------------------
+
+**The sinks reach the edge of triode at ff_1p32V_70C.** The fold nodes follow the
+long foot diode's Vgs, which falls to 0.12 to 0.15 V there, while the sinks' Vdsat
+stays near 0.15 V, so their gain drops to 10 to 23 (operating point of the follower
+with the output held at VDD/2 and the inputs at 0 V). Every binding row still holds
+at that corner, but the DC gain falls to 73.7 dB. The fold-node bias is to be made
+to track the sinks' Vdsat when the corners are closed.

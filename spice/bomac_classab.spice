@@ -20,7 +20,7 @@ XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=0.8333u l=2u ng=2
 XMN_d2 vabn vabn nstack vss sg13_lv_nmos w=0.26u l=0.13u ng=1
 XMN_d1 nstack nstack vss vss sg13_lv_nmos w=0.26u l=0.13u ng=1
 
-* power-down clamps
+* power-down clamps, minimum size
 XMP_vabp_clamp vabp en_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_vabn_clamp vabn enb_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bomac_classab

@@ -13,7 +13,7 @@ XMN_out out gn vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 XCc_p out fp2 cap_cmim w=57.7u l=57.7u
 XCc_n out fn2 cap_cmim w=57.7u l=57.7u
 
-* gate clamps
+* gate clamps, small because they only hold nodes that carry no current when disabled
 XMP_gp_clamp gp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN_gn_clamp gn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bomac_output

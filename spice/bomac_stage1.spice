@@ -35,6 +35,6 @@ XMP_cas2 gp vbpc fp2 vdd sg13_lv_pmos w=7u l=0.5u ng=2
 XMP_mir1 fp1 d1 vdd vdd sg13_lv_pmos w=42u l=6u ng=6
 XMP_mir2 fp2 d1 vdd vdd sg13_lv_pmos w=42u l=6u ng=6
 
-* mirror gate clamp
+* mirror gate clamp, minimum size
 XMP_d1_clamp d1 en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends bomac_stage1

@@ -19,9 +19,8 @@ alterparam bench_temp = $temp
 reset
 * one-point sweep, so the file has a proper scale column
 dc vin 0.4 0.4 0.1
-let vos = v(out) - v(inp)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt vos v(out) v(inp)
+wrdata offset.txt v(out) v(inp)
 .endc
 .end

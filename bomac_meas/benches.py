@@ -8,7 +8,7 @@ import numpy as np
 
 from .errors import MeasureError
 from .loop import loop_figures, middlebrook
-from .transient import require_decay, settling_time
+from .transient import crossing_time, offset as mean_offset, require_decay, settling_time, worst_abs
 from .wrdata import read_wrdata
 
 # ngspice lines that void a figure even where the run went on
@@ -89,10 +89,8 @@ def iq(folder):
 
 def pd(folder):
     data = read_wrdata(Path(folder) / "pd.txt", ["vdd#branch", "vforce#branch"])
-    supply = -data["vdd#branch"]
-    pin = data["vforce#branch"]
-    return {"idd_na": float(supply[np.argmax(np.abs(supply))]) * 1e9,
-            "ileak_na": float(pin[np.argmax(np.abs(pin))]) * 1e9}
+    return {"idd_na": -worst_abs(data["vdd#branch"]) * 1e9,
+            "ileak_na": worst_abs(data["vforce#branch"]) * 1e9}
 
 
 def loop(folder):
@@ -127,7 +125,7 @@ def wake(folder):
     data = read_wrdata(Path(folder) / "wake.txt", ["v(out)", "v(en)"] + BIAS_NODES)
     t = data["time"]
     vdd = corner_vdd()
-    edge = crossing(t, data["v(en)"], vdd / 2)
+    edge = crossing_time(t, data["v(en)"], vdd / 2, "rising", t[0])
     figures = {"wake_us": settling_time(t, data["v(out)"], 0.4, WAKE_BAND, edge) * 1e6}
 
     # each bias gate within 1 mV of its final value, so each mirrored current is within 3%
@@ -136,17 +134,9 @@ def wake(folder):
     return figures
 
 
-def crossing(t, v, level):
-    above = np.flatnonzero(v >= level)
-    if above.size == 0 or above[0] == 0:
-        raise MeasureError(f"enable never rises through {level:g} V")
-    i = above[0]
-    return float(t[i - 1] + (level - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1]))
-
-
 def offset(folder):
-    data = read_wrdata(Path(folder) / "offset.txt", ["vos"])
-    return {"vos_mv": float(data["vos"][-1]) * 1e3}
+    data = read_wrdata(Path(folder) / "offset.txt", ["v(out)", "v(inp)"])
+    return {"vos_mv": mean_offset(data["v(out)"], data["v(inp)"]) * 1e3}
 
 
 def follower(folder):

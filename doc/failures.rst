@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while bringing the amplifier up at tt, with its cause and fix.
-Runs are ngspice operating points of the follower at 0.4 V unless a bench is named.
+Unless a bench is named, the figures come from one-off ngspice operating points of
+the follower at 0.4 V (ideal 20 pF, no source resistor), which are not kept in the tree.
 
 Bias and operating point
 ------------------------
@@ -37,7 +38,7 @@ Measurement
 -----------
 
 **The DC gain read 2 dB low.** The loop sweep began at 10 Hz, which is above the
-dominant pole (about 16 Hz at 84 dB and 280 kHz). The loop and icmr sweeps now
+dominant pole (about 18 Hz at 84 dB and 280 kHz). The loop and icmr sweeps now
 begin at 0.01 Hz.
 
 **Every offset sample needed gmin or source stepping, and one read as failed.**
@@ -81,7 +82,7 @@ Seen at other corners
 
 **The sinks reach the edge of triode at ff_1p32V_70C.** The fold nodes follow the
 long foot diode's Vgs, which falls to 0.12 to 0.15 V there, while the sinks' Vdsat
-stays near 0.15 V, so their gain drops to 10 to 23 (operating point of the follower
-with the output held at VDD/2 and the inputs at 0 V). Every binding row still holds
+stays near 0.15 V, so their gain drops to 10 to 23 (a one-off operating point of the
+icmr circuit with the inputs at 0 V, not kept in the tree). Every binding row still holds
 at that corner, but the DC gain falls to 73.7 dB. The fold-node bias is to be made
 to track the sinks' Vdsat when the corners are closed.

@@ -27,7 +27,7 @@ XMN_bpc bpc_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 
 * power-down clamps
 * The ibias pin goes to vss, so the bench current never reaches vdd. The series
-* switches keep vdd off the long NMOS mirrors, which leak up to 7 nA/um at ff_1p32V_70C.
+* switches keep vdd off the long NMOS mirrors, which leak about 2.5 nA/um at ff_1p32V_70C.
 XMN_vbn_clamp vbn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP_vbp_clamp vbp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP_vbpc_clamp vbpc en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

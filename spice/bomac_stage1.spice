@@ -8,7 +8,7 @@ XMP_tail tail vbp vdd vdd sg13_lv_pmos w=4.167u l=2u ng=10
 
 * input pair, 0.58 uA a side
 * W/L 50 puts it in weak inversion, gm/ID 31 and gm1 = 18 uS
-* 32 um2 a side sets offset (0.4 mV sigma) and flicker noise (130 nV/rtHz at 1 kHz)
+* 32 um2 a side sets offset (0.55 mV sigma) and flicker noise (130 nV/rtHz at 1 kHz)
 * n-well on vdd, so the body effect lifts |Vgs| at 0 V common mode
 XMP_in1 fn1 inn tail vdd sg13_lv_pmos w=40u l=0.8u ng=8
 XMP_in2 fn2 inp tail vdd sg13_lv_pmos w=40u l=0.8u ng=8
@@ -26,7 +26,7 @@ XMN_cas1 d1 vbnc fn1 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMN_cas2 gn vbnc fn2 vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * PMOS cascodes, 0.99 uA each
-* gm/ID 25 at L = 0.5 um, to need only 0.11 V of Vsd above gp
+* gm/ID 25 at L = 0.5 um, so they need only 0.11 V of Vsd
 XMP_cas1 d1 vbpc fp1 vdd sg13_lv_pmos w=7u l=0.5u ng=2
 XMP_cas2 gp vbpc fp2 vdd sg13_lv_pmos w=7u l=0.5u ng=2
 

@@ -204,7 +204,7 @@ def test_pd_keeps_the_sign_of_the_largest(folder, first, second):
 def test_iout_and_offset_keep_their_sign(folder):
     write(folder / "iout_source.txt", {"source": [-4e-6]})
     write(folder / "iout_sink.txt", {"sink": [-3e-6]})
-    write(folder / "offset.txt", {"vos": [-1.5e-3], "v(out)": [0.3985], "v(inp)": [0.4]})
+    write(folder / "offset.txt", {"v-sweep": [0.4], "v(out)": [0.3985], "v(inp)": [0.4]})
     assert benches.iout(folder) == pytest.approx({"source_ua": -4, "sink_ua": -3})
     assert benches.offset(folder) == pytest.approx({"vos_mv": -1.5})
 

@@ -23,7 +23,7 @@ wide-swing cascode bias network mirrors the 100 nA bench reference to every stag
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bomac.toml` of 2026-12-25, on
+The table is taken, rounded, from spec/table.md of `signoff run signoff/bomac.toml` of 2026-12-25, on
 the schematic netlists with estimated wire loads (no layout yet). Worst is the
 worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C; ff at 1.32 V,
 70 C) and, where a row names them, the loads.

@@ -10,8 +10,10 @@ XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMN_out out gn vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 
 * compensation, 5 pF each, returned to the cascode sources, so no feedforward zero
-XCc_p out fp2 cap_cmim w=57.7u l=57.7u
-XCc_n out fn2 cap_cmim w=57.7u l=57.7u
+* Top plates (first terminal) on fp2 and fn2: the bottom plate's substrate capacitance
+* then loads out, where it adds to the 20 pF, and not the cascode sources.
+XCc_p fp2 out cap_cmim w=57.7u l=57.7u
+XCc_n fn2 out cap_cmim w=57.7u l=57.7u
 
 * gate clamps, small because they only hold nodes that carry no current when disabled
 XMP_gp_clamp gp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test signoff gmid venv
+.PHONY: all follower check test signoff gmid venv crossings
 
 all: follower
 
@@ -33,3 +33,13 @@ signoff: venv
 
 gmid: venv
 	$(PYTHON) sizing/gmid.py --plot doc/gmid.png
+
+# crossings of the specification's ranges, outside CI
+# Only the spec check runs here; lock and faults are judged by make check. The report is
+# written even when a row misses, and the target then exits with signoff's status.
+CROSSINGS_RUN := signoff run crossings/bomac_crossings.toml --only spec -j 2 --out build/crossings
+
+crossings: venv
+	@status=0; $(CROSSINGS_RUN) || status=$$?; \
+	python3 crossings/report.py build/crossings --command "$(CROSSINGS_RUN)" || exit 1; \
+	exit $$status

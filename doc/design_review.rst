@@ -74,3 +74,31 @@ changed, and the test or run that now covers it. Figures are from
        (or under 10 uV).
      - Loop bench at every corner and load; tests/test_benches.py
        (a growing step in any state fails the run) and tests/test_transient.py.
+
+Review of the first cut
+-----------------------
+
+The first cut met every binding row at the four corners. A later review ran its
+testbenches at the crossings and with mismatch at tt, and found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ``signoff sim signoff/bomac.toml iq --corner tt --samples 50`` gave 4.53
+       to 10.38 uA (sigma 1.02 uA), so some samples broke the 8 uA limit. The
+       class-AB loop was set by four minimum-length devices (MN_d1, MN_d2 at
+       0.26/0.13 um, MN_ab at 0.52/0.13 um, MN_out at 2.08/0.13 um).
+     - serious
+     - Each device of the NMOS loop now tracks its partner at one L with more
+       area: MN_d1 2.08/0.13 um against MN_out 4.16/0.13 um, MN_d2 1/1 um
+       against MN_ab 8/1 um. A switch on the gn side of MN_ab opens it in
+       power-down, because the long device leaks.
+     - Project row idd_active_mismatch (iq bench, 50 samples at tt, every
+       sample at most 8 uA): 5.11 to 7.02 uA in ``signoff run
+       signoff/bomac.toml``. Row idd_powerdown: worst 12.4 nA at
+       ff_1p32V_70C.

@@ -34,6 +34,17 @@ ten (1.16 uA), which keeps the sinks 0.4 uA above it.
 than the weak-inversion estimate, because the loop runs in moderate inversion. At
 twice the stack diodes Iq is 2.0 uA.
 
+**Iq under mismatch reached 10.4 uA.** The NMOS half of the class-AB loop was four
+minimum-length devices of 0.03 to 0.27 um2, so each carried 7 to 20 mV of Vt sigma
+and the loop's error set Iq. Pairing them at one L with more area (MN_d1 with MN_out
+at 0.13 um, MN_d2 with MN_ab at 1 um) took 50 samples at tt to 5.1 to 7.0 uA.
+
+**MN_ab at L = 1 um leaked 83 nA in power-down at ff_1p32V_70C.** With gp clamped to
+vdd and gn to vss it sees the whole supply. A PMOS switch on its gp side stopped the
+leak, but at ss_1p08V_0C its gate drive vanished when gp fell to source current, and
+the source current fell from 102 to 7.3 uA (iout bench). An NMOS switch on the gn
+side, gate on en_i, keeps 0.6 V of drive in both states.
+
 Measurement
 -----------
 

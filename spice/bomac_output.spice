@@ -1,13 +1,13 @@
 * BOMAC output stage and compensation
 .subckt bomac_output out gp gn fp2 fn2 en_i enb_i vdd vss
 
-* output pair, Iq = 2.0 uA
+* output pair
 * MP_out: W/L 16 at gm/ID 22 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
 * leaks 1.1 nA with its gate at vdd at ff_1p32V_70C, and it sources 100 uA at 150 mV
 * MN_out: L = 0.13 um, where this kit's NMOS leaks least (1.7 nA/um at ff_1p32V_70C),
-* W/L 16 at gm/ID 23
+* W/L 32, twice MN_d1, so its 0.54 um2 gives 5 mV of Vt sigma
 XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMN_out out gn vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
+XMN_out out gn vss vss sg13_lv_nmos w=4.16u l=0.13u ng=2
 
 * compensation, 5 pF each, returned to the cascode sources, so no feedforward zero
 * Top plates (first terminal) on fp2 and fn2: the bottom plate's substrate capacitance

@@ -20,10 +20,10 @@ Xload out 0 bench_cap c=20p
 set num_threads=1
 alterparam bench_temp = $temp
 reset
-save v(out) v(en) v(ibias) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn)
+save v(out) v(en) v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn)
 tran 10n 45u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(en) v(ibias) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn)
+wrdata wake.txt v(out) v(en) v(ibias) v(xdut.vbn) v(xdut.vbp) v(xdut.vbnc) v(xdut.vbpc) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn)
 .endc
 .end

@@ -21,7 +21,7 @@ RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
 
 WAKE_BAND = 4e-3
 BIAS_BAND = 1e-3
-BIAS_NODES = ["v(ibias)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)",
+BIAS_NODES = ["v(ibias)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)",
               "v(xdut.xclassab.vabp)", "v(xdut.xclassab.vabn)"]
 
 

@@ -99,6 +99,35 @@ testbenches at the crossings and with mismatch at tt, and found the faults below
        against MN_ab 8/1 um. A switch on the gn side of MN_ab opens it in
        power-down, because the long device leaks.
      - Project row idd_active_mismatch (iq bench, 50 samples at tt, every
-       sample at most 8 uA): 5.11 to 7.02 uA in ``signoff run
-       signoff/bomac.toml``. Row idd_powerdown: worst 12.4 nA at
-       ff_1p32V_70C.
+       sample at most 8 uA): 4.95 to 6.76 uA in ``signoff run
+       signoff/bomac.toml -j 4 --out build/lead/full`` of 2026-12-25. Row
+       idd_powerdown: worst 13.4 nA at ff_1p32V_70C in the same run.
+   * - MP_ref, MP_bnc and the tail used a 0.4167 um finger and MP_nstack
+       0.8333 um, off the drawing grid, where the PCells draw a finger without
+       contacts. The tail ran 16% above its design current because the PMOS
+       reference's NMOS mirror sat at 0.77 V against its diode's 0.25 V.
+     - serious
+     - Every W and L is on the grid, with fingers in whole 10 nm. The NMOS
+       reference is cascoded (MN_refc over MN_ref, MN_ref_cas over
+       MN_ref_mir), so the mirror's drain follows its diode. The PMOS units
+       are 0.5 um by 2 um: MP_tail 12 of them, MP_nstack 2.
+     - doc/operating_point.rst (``python3 sizing/operating_point.py``): tail
+       1.205 uA at tt against 12 times the 100 nA reference. Rows wake_up and
+       bias_startup in the full run above: 7.83 and 7.71 us.
+   * - The fold nodes sit at the sinks' Vdsat at ff_1p32V_70C, which cost
+       about 2 mV of systematic offset (follower error 3.0 mV against 1.2 mV
+       at tt) and 11 dB of DC gain.
+     - serious
+     - The foot diode that sets the NMOS cascode bias was shortened in W to
+       1.2/6 um, so the fold nodes rise at the fast corner. The window at
+       ff_1p32V_70C is too narrow for every device to keep 50 mV above Vdsat
+       (doc/failures.rst, "Fold-node margins at ff_1p32V_70C"), so this item
+       stays open in signoff/pending with the worst margins.
+     - doc/operating_point.rst at the four locked corners: every signal-path
+       device at least 50 mV above Vdsat at tt and ss_1p08V_0C. Follower error
+       at ff_1p32V_70C 2.76 mV and DC gain 74.3 dB in the full run above.
+   * - ``make check`` in a fresh clone stopped with "No module named pytest".
+     - serious
+     - ``make check`` builds build/venv from requirements.txt itself, and
+       .ci/run only installs the system packages and calls it.
+     - .ci/run on a clean clone with an empty HOME.

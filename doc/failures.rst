@@ -97,3 +97,46 @@ stays near 0.15 V, so their gain drops to 10 to 23 (a one-off operating point of
 icmr circuit with the inputs at 0 V, not kept in the tree). Every binding row still holds
 at that corner, but the DC gain falls to 73.7 dB. The fold-node bias is to be made
 to track the sinks' Vdsat when the corners are closed.
+
+Bias network
+------------
+
+**A cascode on the vbn mirror deadlocked start-up.** To put the PMOS reference's
+NMOS mirror at its diode's drain voltage, we first cascoded MN_ref_mir with a
+device driven from vbnc. vbnc itself comes from the PMOS reference, so with the
+enable raised nothing conducted and the bias network stayed off (bias start-up
+bench, every corner). The cascode's gate now comes from ibias through MN_ref_cas,
+matched to MN_refc over the diode, which needs nothing but the reference.
+
+**Clamping vbnc high drew 14 uA in power-down.** The first vbnc clamp pulled it to
+vdd, which turned on the NMOS cascodes with their sinks' gates at vss and left a
+path through the folded branch. The clamp now takes vbnc to vss, and ibias and
+vbn are held at vss by their own clamps (pd bench, 13.4 nA at ff_1p32V_70C).
+
+Fold-node margins at ff_1p32V_70C
+---------------------------------
+
+At ff_1p32V_70C gn is the Vgs of MN_out, about 0.29 V, and vdd minus gp is about
+0.30 V. Below gn the sink and its cascode need 0.147 + 0.132 V of Vdsat, and with
+50 mV each that is 0.38 V; above gp the mirror and its cascode need 0.36 V. The
+window is empty, so some device must sit below 50 mV. Raising the output devices'
+Vgs would need output devices about six times narrower, which breaks the source
+current and the class-AB matching, and this kit's NMOS has its highest threshold
+at L = 0.13 um already (Vgs for 1.72 uA at W/L 16 at that corner: 0.318 V at
+0.13 um, 0.140 V at 0.5 um). Three attempts, each with
+``python3 sizing/operating_point.py --corner ff_1p32V_70C``:
+
+1. A sweep of the foot diode from 0.15/0.13 um to 2/6 um. 1.2/6 um was kept: at
+   ff_1p32V_70C MN_sink2 went from -42 to -18 mV, and every device kept 50 mV at
+   tt and ss_1p08V_0C.
+2. A sweep of MP_bpc from 0.15 to 0.3 um, which trades the top mirror against the
+   PMOS cascodes. The two together have 43 mV of room at ff_1p32V_70C, so
+   0.15 um was kept.
+3. Sinks at 32/10 um with 4 um cascodes and the reference scaled with them. The
+   NMOS side came out positive at ff_1p32V_70C (+10 and +5 mV), but MN_cas2 fell
+   to +34 mV at tt and the PMOS side stayed at -20 mV, so this was reverted.
+
+The margins at ff_1p32V_70C remain MN_sink1 +10, MN_sink2 -18, MN_cas2 +28,
+MP_cas1 -18, MP_cas2 -3, MP_mir1 +43 and MP_mir2 +44 mV, and at ss_1p08V_70C
+MP_cas1 and MP_cas2 +44 and +41 mV. Every binding row still holds there
+(follower error 2.76 mV, DC gain 74.3 dB).

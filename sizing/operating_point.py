@@ -26,7 +26,7 @@ CORNERS = {
 }
 OP_NAMES = ["ids", "vgs", "vds", "vdss", "gm", "gmb", "gds"]
 NODES = ["inp", "out", "xdut.xstage1.tail", "xdut.xstage1.fn1", "xdut.fn2", "xdut.xstage1.fp1",
-         "xdut.fp2", "xdut.xstage1.d1", "xdut.gp", "xdut.gn", "ibias", "xdut.vbp", "xdut.vbnc",
+         "xdut.fp2", "xdut.xstage1.d1", "xdut.gp", "xdut.gn", "ibias", "xdut.vbn", "xdut.vbp", "xdut.vbnc",
          "xdut.vbpc", "xdut.xclassab.vabp", "xdut.xclassab.vabn"]
 
 

@@ -2,10 +2,9 @@
 .subckt bomac vdd vss inp inn out ibias en
 
 Xenable en en_i enb_i vdd vss bomac_enable
-* the ibias pin is the reference diode's node, vbn
-Xbias ibias vbnc vbp vbpc en_i enb_i vdd vss bomac_bias
-Xstage1 inp inn gp gn fp2 fn2 vbp vbpc ibias vbnc en_i vdd vss bomac_stage1
-Xclassab gp gn vbp ibias en_i enb_i vdd vss bomac_classab
+Xbias ibias vbn vbnc vbp vbpc en_i enb_i vdd vss bomac_bias
+Xstage1 inp inn gp gn fp2 fn2 vbp vbpc vbn vbnc en_i vdd vss bomac_stage1
+Xclassab gp gn vbp vbn en_i enb_i vdd vss bomac_classab
 Xoutput out gp gn fp2 fn2 en_i enb_i vdd vss bomac_output
 
 * wire loads from the floorplan
@@ -15,5 +14,5 @@ XCw_gn gn vss cparasitic c=15f
 XCw_fp2 fp2 vss cparasitic c=10f
 XCw_fn2 fn2 vss cparasitic c=10f
 XCw_vbp vbp vss cparasitic c=20f
-XCw_vbn ibias vss cparasitic c=20f
+XCw_vbn vbn vss cparasitic c=20f
 .ends bomac

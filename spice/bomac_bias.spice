@@ -1,23 +1,26 @@
 * BOMAC bias network
-.subckt bomac_bias vbn vbnc vbp vbpc en_i enb_i vdd vss
+.subckt bomac_bias ibias vbn vbnc vbp vbpc en_i enb_i vdd vss
 
-* reference diode, 100 nA into the ibias pin
-* one finger of a stage 1 sink, so the sinks carry 16 x 100 nA
+* reference, 100 nA into the ibias pin
+* MN_ref is one finger of a stage 1 sink, so the sinks carry 16 x 100 nA.
+* MN_refc stacks on it and sets the gate of MN_ref_cas, so MN_ref_mir sits at
+* exactly the diode's Vds; a bare MN_ref_mir at 0.77 V ran the PMOS unit 16% high.
+XMN_refc ibias ibias vbn vss sg13_lv_nmos w=0.4u l=0.5u ng=1
 XMN_ref vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 
-* PMOS reference
-* One finger of the tail. It carries 116 nA, because its NMOS mirror sits at 0.77 V
-* against the diode's 0.25 V, and the tail is sized for that.
-XMP_ref vbp vbp vdd vdd sg13_lv_pmos w=0.4167u l=2u ng=1
+* PMOS reference, 100 nA
+* the 0.5/2 um unit of every PMOS current source
+XMP_ref vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XMP_ref_sw vbp enb_i ref_d vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMN_ref_mir ref_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
+XMN_ref_cas ref_d ibias ref_m vss sg13_lv_nmos w=0.4u l=0.5u ng=1
+XMN_ref_mir ref_m vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 
 * NMOS cascode bias
-* a replica of the cascodes at their density on a long diode, which puts the fold
-* nodes at the diode's Vgs, 0.21 V
-XMP_bnc vbnc vbp vdd vdd sg13_lv_pmos w=0.4167u l=2u ng=1
+* a replica of the cascodes at their density on a long diode; the fold nodes sit
+* at its Vgs, 0.21 V at tt and 0.13 V at ff_1p32V_70C
+XMP_bnc vbnc vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XMN_bnc vbnc vbnc bnc_s vss sg13_lv_nmos w=0.4u l=0.5u ng=1
-XMN_bnc_foot bnc_s bnc_s vss vss sg13_lv_nmos w=2u l=6u ng=1
+XMN_bnc_foot bnc_s bnc_s vss vss sg13_lv_nmos w=1.2u l=6u ng=1
 
 * PMOS cascode bias
 * a diode at gm/ID 9, 0.17 V above the cascodes' Vsg, sets the top mirror's Vsd
@@ -28,6 +31,7 @@ XMN_bpc bpc_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 * power-down clamps
 * The ibias pin goes to vss, so the bench current never reaches vdd. The series
 * switches keep vdd off the long NMOS mirrors, which leak about 2.5 nA/um at ff_1p32V_70C.
+XMN_ibias_clamp ibias enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMN_vbn_clamp vbn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP_vbp_clamp vbp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP_vbpc_clamp vbpc en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

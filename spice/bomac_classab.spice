@@ -1,10 +1,10 @@
 * BOMAC class-AB control
 .subckt bomac_classab gp gn vbp vbn en_i enb_i vdd vss
 
-* floating pair, 0.29 uA (MP_ab) and 0.69 uA (MN_ab) at Iq
+* floating pair, 0.33 uA (MP_ab) and 0.64 uA (MN_ab) at tt
 * each is a multiple of its stack's second diode at the same L, with the same
-* source and bulk potentials
-XMP_ab gn vabp gp vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* source and bulk potentials; MP_ab is 4 x MP_d2
+XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * MN_ab at L = 1 um matches MN_d2 (8 x its W) and halves the loop's Vt mismatch.
 * Long NMOS leaks 7 nA/um at ff_1p32V_70C, so a switch opens it in power-down.
 * The switch sits on the gn side, where its gate has 0.6 V of drive even when gp
@@ -12,18 +12,18 @@ XMP_ab gn vabp gp vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=2
 XMN_ab_sw nab en_i gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* PMOS stack, 0.21 uA
-* MP_d1 is MP_out / 8, so Iq = 8 x 2 x (0.2 uA)^2 / 0.5 uA = 1.3 uA in weak inversion
-* and 2.0 uA at tt, where the loop runs in moderate inversion
-XMP_d1 pstack pstack vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XMP_d2 vabp vabp pstack vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* PMOS stack, 0.2 uA
+* MP_d1 is MP_out / 4, so the output pair carries 1.7 uA at tt. Two diodes of
+* 1 um left MN_pstack only 0.16 V of Vds at ss_1p08V_0C.
+XMP_d1 pstack pstack vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMP_d2 vabp vabp pstack vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMN_pstack_sw vabp en_i pstack_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN_pstack pstack_d vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
 
-* NMOS stack, 0.23 uA
+* NMOS stack, 0.2 uA
 * MN_d1 is MN_out / 2 at the output's L of 0.13 um, wide enough that its
 * mismatch no longer sets Iq; MN_d2 is MN_ab / 8 at L = 1 um
-XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=0.8333u l=2u ng=2
+XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=2
 XMN_d2 vabn vabn nstack vss sg13_lv_nmos w=1u l=1u ng=1
 XMN_d1 nstack nstack vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 

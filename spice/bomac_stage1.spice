@@ -1,10 +1,10 @@
 * BOMAC first stage: PMOS pair into a folded cascode
 .subckt bomac_stage1 inp inn gp gn fp2 fn2 vbp vbpc vbn vbnc en_i vdd vss
 
-* tail, 1.16 uA
-* gm/ID 15 at L = 2 um; ten fingers of the bias PMOS unit, which runs 16% above 100 nA
+* tail, 1.2 uA
+* gm/ID 15 at L = 2 um; twelve fingers of the 0.5/2 um bias unit
 * no cascode, to keep headroom at the top of the input range
-XMP_tail tail vbp vdd vdd sg13_lv_pmos w=4.167u l=2u ng=10
+XMP_tail tail vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=12
 
 * input pair, 0.58 uA a side
 * W/L 50 puts it in weak inversion, gm/ID 31 and gm1 = 18 uS

@@ -249,7 +249,7 @@ def test_loop_fails_on_mismatched_frequencies(folder):
 
 # Wake-up
 
-BIAS_LEVELS = [(0, 0.45), (1.08, 0.75), (0, 0.6), (1.08, 0.5), (1.08, 0.7), (0, 0.35)]
+BIAS_LEVELS = [(0, 0.6), (0, 0.3), (1.08, 0.75), (0, 0.6), (1.08, 0.5), (1.08, 0.7), (0, 0.35)]
 
 
 def write_wake(folder, slowest):
@@ -258,7 +258,7 @@ def write_wake(folder, slowest):
     after = np.clip(t - 5.5e-6, 0, None)
     columns = {"time": t, "v(out)": 0.4 * (1 - np.exp(-after / 2e-6)),
                "v(en)": np.interp(t, [0, 5e-6, 6e-6], [0, 0, 1.08])}
-    taus = [3.5e-6 if k == slowest else 1e-6 + 0.3e-6 * k for k in range(6)]
+    taus = [3.5e-6 if k == slowest else 1e-6 + 0.3e-6 * k for k in range(len(BIAS_LEVELS))]
     for node, (start, final), tau in zip(benches.BIAS_NODES, BIAS_LEVELS, taus):
         columns[node] = final + (start - final) * np.exp(-after / tau)
     write(folder / "wake.txt", columns)

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test signoff gmid venv crossings
+.PHONY: all follower check test signoff gmid venv crossings gds
 
 all: follower
 
@@ -25,8 +25,12 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core, written by the layout script and never committed
+gds: venv
+	python3 layout/bomac.py
+
 # every configuration in turn; the open items are printed first
-signoff: venv
+signoff: venv gds
 	@echo "open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

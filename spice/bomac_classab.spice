@@ -3,13 +3,13 @@
 
 * floating pair, 0.33 uA (MP_ab) and 0.64 uA (MN_ab) at tt
 * each is a multiple of its stack's second diode at the same L, with the same
-* source and bulk potentials; MP_ab is 4 x MP_d2
-XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* source and bulk potentials and the same finger; MP_ab is 4 x MP_d2
+XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
 * MN_ab at L = 1 um matches MN_d2 (8 x its W) and halves the loop's Vt mismatch.
 * Long NMOS leaks 7 nA/um at ff_1p32V_70C, so a switch opens it in power-down.
 * The switch sits on the gn side, where its gate has 0.6 V of drive even when gp
 * falls for full source current; a PMOS on the gp side cut that current to 7 uA.
-XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=2
+XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=8
 XMN_ab_sw nab en_i gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * PMOS stack, 0.2 uA

@@ -6,7 +6,8 @@
 * leaks 1.1 nA with its gate at vdd at ff_1p32V_70C, and it sources 100 uA at 150 mV
 * MN_out: L = 0.13 um, where this kit's NMOS leaks least (1.7 nA/um at ff_1p32V_70C),
 * W/L 32, twice MN_d1, so its 0.54 um2 gives 5 mV of Vt sigma
-XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* MP_out in 2 um fingers, the unit of MP_d1 and MP_d2, so the loop matches finger by finger
+XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 XMN_out out gn vss vss sg13_lv_nmos w=4.16u l=0.13u ng=2
 
 * compensation, 5 pF each, returned to the cascode sources, so no feedforward zero

@@ -1,5 +1,7 @@
 """BOMAC core layout, written to build/gds/bomac.gds by gdstk from the kit's PCells."""
+import argparse
 import os
+import re
 import sys
 import tempfile
 
@@ -35,6 +37,8 @@ LAYERS = {
 PIN_TEXT = 25
 
 GDS = "build/gds/bomac.gds"
+SCHEMATICS = ["spice/bomac_enable.spice", "spice/bomac_bias.spice", "spice/bomac_stage1.spice",
+              "spice/bomac_classab.spice", "spice/bomac_output.spice"]
 
 
 # Kit devices
@@ -91,18 +95,17 @@ def via(cell, library, bottom, top, x, y, columns=2, rows=2):
 
 def rect(cell, layer, x0, y0, x1, y1):
     number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                              layer=number, datatype=datatype))
 
 
-def path(cell, layer, points, width):
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.FlexPath(points, width, layer=number, datatype=datatype, simple_path=True))
+def box(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def label(cell, metal, text, x, y):
     """Port label on the metal's pin-text layer; it must sit on that metal in the top cell."""
-    cell.add(gdstk.Label(text, (x, y), layer=LAYERS[metal][0], texttype=PIN_TEXT))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYERS[metal][0], texttype=PIN_TEXT))
 
 
 def snap(value, grid=0.005):
@@ -146,76 +149,579 @@ def tie_ring(cell, x, y, width, height, ring=0.5):
     return outer
 
 
+# Transistor units
+
+class Template:
+    """A PCell variant with its source/drain stripes and gate fingers, left to right."""
+
+    def __init__(self, library, kind, **params):
+        self.cell = kit_cell(library, kind, **params)
+        metal = set()
+        poly = set()
+        active = []
+        for polygon in self.cell.polygons:
+            x0, y0 = polygon.bounding_box()[0]
+            x1, y1 = polygon.bounding_box()[1]
+            shape = tuple(snap(v) for v in (x0, y0, x1, y1))
+            layer = (polygon.layer, polygon.datatype)
+            if layer == LAYERS["Metal1"]:
+                metal.add(shape)
+            elif layer == LAYERS["GatPoly"]:
+                poly.add(shape)
+            elif layer == LAYERS["Activ"]:
+                active.append(shape)
+        self.stripes = sorted(metal)
+        self.gates = sorted(poly)
+        self.left = min(s[0] for s in active)
+        self.right = max(s[2] for s in active)
+        self.bottom = min(s[1] for s in active)
+        self.top = max(s[3] for s in active)
+
+
+class Unit:
+    def __init__(self, name, template, stripes, gates, pmos=False):
+        if len(stripes) != len(template.stripes) or len(gates) != len(template.gates):
+            raise ValueError(f"{name}: {len(template.stripes)} stripes and {len(template.gates)} gates drawn")
+        self.name = name
+        self.template = template
+        self.stripes = stripes
+        self.gates = gates
+        self.pmos = pmos
+        self.x = 0.0
+
+    @property
+    def width(self):
+        return self.template.right - self.template.left
+
+
+def mos(library, name, kind, width, length, stripes, gates):
+    """width and length of one finger in um; the PCell gets the total width."""
+    fingers = len(gates)
+    template = _templates.get((kind, width, length, fingers))
+    if template is None:
+        template = Template(library, "pmos" if kind == "p" else "nmos",
+                            w=f"{snap(width * fingers, 0.01)}u", l=f"{length}u", ng=fingers)
+        _templates[(kind, width, length, fingers)] = template
+    return Unit(name, template, stripes, gates, pmos=kind == "p")
+
+
+_templates = {}
+
+
+def well_tap(library, name):
+    template = _templates.get("ntap")
+    if template is None:
+        template = Template(library, "ntap1", w="1u", l="1u")
+        template.stripes = [(0.42, 0.03, 0.58, 0.97)]
+        template.gates = []
+        _templates["ntap"] = template
+    return Unit(name, template, ["vdd"], [], pmos=True)
+
+
+# Rows and channels
+
+UNIT_GAP = 0.7  # keeps the PCells' pSD 0.31 um apart (pSD.b)
+GROUP_GAP = 2.0
+TRACK = 0.2
+TRACK_SPACE = 0.3
+STUB = 0.16
+PAD = (0.26, 0.30)  # Metal1 under a Via1, so both the side and the end enclosures hold
+GATE_PAD = 0.30
+RISER = 0.2
+RISER_PITCH = 0.5
+
+WIDE = {"out": 0.6, "vdd": 0.6, "vss": 0.6}
+
+
+class Row:
+    def __init__(self, name, units, pmos, order_gates=(), order_drains=()):
+        self.name = name
+        self.units = units
+        self.pmos = pmos
+        self.order_gates = list(order_gates)
+        self.order_drains = list(order_drains)
+        self.y = 0.0
+
+    def place_x(self, x):
+        for unit in self.units:
+            if unit is None:
+                x += GROUP_GAP - UNIT_GAP
+                continue
+            unit.x = snap(x - unit.template.left)
+            x += unit.width + (0.6 if unit.name == "ntap" else UNIT_GAP)
+        return x - UNIT_GAP
+
+    @property
+    def devices(self):
+        return [unit for unit in self.units if unit is not None]
+
+    @property
+    def height(self):
+        return max(unit.template.top for unit in self.devices)
+
+    def drain_pins(self):
+        pins = []
+        for unit in self.devices:
+            for (x0, y0, x1, y1), net in zip(unit.template.stripes, unit.stripes):
+                pins.append((snap(unit.x + (x0 + x1) / 2), y1, net))
+        return pins
+
+    def gate_pins(self):
+        pins = []
+        for unit in self.devices:
+            for (x0, y0, x1, y1), net in zip(unit.template.gates, unit.gates):
+                pins.append((snap(unit.x + (x0 + x1) / 2), y0, x1 - x0, net))
+        return pins
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one for each net, with Metal1 stubs from the row's pins."""
+
+    def __init__(self, pins, up, order=()):
+        self.pins = pins
+        self.up = up
+        nets = []
+        for net in list(order) + [pin[-1] for pin in sorted(pins)]:
+            if net not in nets and any(pin[-1] == net for pin in pins):
+                nets.append(net)
+        self.nets = nets
+        offsets = {}
+        position = 0.0
+        previous = 0.0
+        for net in nets:
+            width = WIDE.get(net, TRACK)
+            position += (previous + width) / 2 + (TRACK_SPACE if offsets else 0)
+            offsets[net] = position
+            previous = width
+        self.offsets = offsets
+        self.depth = position + previous / 2 if nets else 0.0
+        self.y = {}
+
+    def set_base(self, base):
+        """base is the track edge nearest the row; tracks go away from it."""
+        sign = 1 if self.up else -1
+        self.y = {net: snap(base + sign * offset) for net, offset in self.offsets.items()}
+        self.low = base if self.up else base - self.depth
+        self.high = base + self.depth if self.up else base
+
+    def spans(self):
+        spans = {}
+        for pin in self.pins:
+            x, net = pin[0], pin[-1]
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        return spans
+
+
+def draw_drains(cell, row, channel):
+    for x, top, net in row.drain_pins():
+        y_track = channel.y[net]
+        rect(cell, "Metal1", x - STUB / 2, row.y + top - 0.1, x + STUB / 2, y_track)
+        box(cell, "Metal1", x, y_track, *PAD)
+        box(cell, "Via1", x, y_track, 0.19, 0.19)
+
+
+def draw_gates(cell, row, channel):
+    for x, bottom, length, net in row.gate_pins():
+        y_end = row.y + bottom
+        pad_top = y_end - 0.12
+        pad_width = max(length, GATE_PAD)
+        rect(cell, "GatPoly", x - length / 2, y_end + 0.05, x + length / 2, pad_top)
+        rect(cell, "GatPoly", x - pad_width / 2, pad_top, x + pad_width / 2, pad_top - GATE_PAD)
+        box(cell, "Cont", x, pad_top - GATE_PAD / 2, 0.16, 0.16)
+        rect(cell, "Metal1", x - GATE_PAD / 2, pad_top, x + GATE_PAD / 2, pad_top - GATE_PAD - 0.01)
+        y_track = channel.y[net]
+        rect(cell, "Metal1", x - STUB / 2, pad_top - GATE_PAD / 2, x + STUB / 2, y_track)
+        box(cell, "Metal1", x, y_track, *PAD)
+        box(cell, "Via1", x, y_track, 0.19, 0.19)
+
+
+def draw_tracks(cell, channel, reach):
+    """reach[net] widens a track's span to its risers and ports."""
+    for net, (low, high) in channel.spans().items():
+        for x in reach.get((id(channel), net), []):
+            low, high = min(low, x), max(high, x)
+        if high - low < 1.0:
+            middle = (low + high) / 2
+            low, high = middle - 0.5, middle + 0.5
+        width = WIDE.get(net, TRACK)
+        y = channel.y[net]
+        rect(cell, "Metal2", low - 0.2, y - width / 2, high + 0.2, y + width / 2)
+
+
+def draw_wells(cell, row):
+    if not row.pmos:
+        return
+    left = min(unit.x + unit.template.left for unit in row.devices) - 0.31
+    right = max(unit.x + unit.template.right for unit in row.devices) + 0.31
+    rect(cell, "NWell", left, row.y - 0.31, right, row.y + row.height + 0.31)
+
+
+def substrate_strip(cell, library, x0, x1, y):
+    """ptap strip 0.4 um tall from x0 to x1 with its bottom edge at y."""
+    strip = kit_cell(library, "ptap1", w=f"{snap(x1 - x0, 0.01)}u", l="0.4u")
+    place(cell, strip, x0, y)
+
+
 # Compensation capacitors
 
 CAP_SIDE = 57.7  # 5 pF at 1.5 fF/um2, under the 5,625 um2 MIM.g limit
 PLATE_OVER = 0.6  # cmim draws Metal5 0.6 um beyond MIM on every side
 RING_CLEAR = 1.0
 RING = 0.5
-RING_GAP = 2.0
-PIN_ROW = 1.2  # centre of the fp2, out and fn2 via stacks
-RING_Y = 3.5  # ring's outer bottom edge above the block origin
+RING_GAP = 3.0
+INNER = CAP_SIDE + 2 * PLATE_OVER + 2 * RING_CLEAR
+CAP_PITCH = INNER + 2 * RING + RING_GAP
 
 
 def compensation(cell, library, x, y):
-    """Cc_p and Cc_n side by side, ports fp2, out, fn2 on Metal2 along the bottom, vss on the rings.
+    """Cc_n over Cc_p's shadow: Cc_n at the bottom, Cc_p above it, each in its tie ring.
 
-    Returns the port positions in the cell's coordinates.
+    (x, y) is the outer corner of Cc_n's ring. Returns the nets' attachment points:
+    fp2 and fn2 on Metal4 left of the rings, out on Metal5 in the gap between them.
     """
     cap = kit_cell(library, "cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
-    inner = CAP_SIDE + 2 * PLATE_OVER + 2 * RING_CLEAR
-    pitch = inner + 2 * RING + RING_GAP
-    ports = {}
-
-    for index, (name, net) in enumerate([("Cc_p", "fp2"), ("Cc_n", "fn2")]):
-        left = x + index * pitch
-        ring_x = left + RING
-        ring_y = y + RING_Y + RING
-        tie_ring(cell, ring_x, ring_y, inner, inner, RING)
-
-        # cmim: MIM at (0, 0), Metal5 bottom plate 0.6 um outside it, TopMetal1 top plate 0.5 um inside
+    points = {}
+    for index, net in enumerate(["fn2", "fp2"]):
+        ring_x = x + RING
+        ring_y = y + index * CAP_PITCH + RING
+        tie_ring(cell, ring_x, ring_y, INNER, INNER, RING)
         mim_x = ring_x + RING_CLEAR + PLATE_OVER
         mim_y = ring_y + RING_CLEAR + PLATE_OVER
         place(cell, cap, mim_x, mim_y)
 
-        # top plate down to Metal2, below the ring
-        tap_x = mim_x + 8.0
-        tap_y = y + PIN_ROW
-        via(cell, library, "Metal2", "TopMetal1", tap_x, tap_y)
-        rect(cell, "TopMetal1", tap_x - 1.05, tap_y, tap_x + 1.05, mim_y + 2.0)
-        ports[net] = (tap_x, tap_y)
+        # top plate out to the left over the ring, down to Metal4 clear of the bottom plate
+        tap_x = x - 2.0
+        tap_y = mim_y + CAP_SIDE / 2
+        rect(cell, "TopMetal1", tap_x - 1.05, tap_y - 1.05, mim_x + 2.0, tap_y + 1.05)
+        via(cell, library, "Metal4", "TopMetal1", tap_x, tap_y)
+        points[net] = (tap_x, tap_y)
 
-    # bottom plates joined across the gap, then down to Metal2 below the rings
-    gap_left = x + inner + 2 * RING - RING_CLEAR - RING
-    gap_right = x + pitch + RING + RING_CLEAR
-    plate_bottom = y + RING_Y + RING + RING_CLEAR
-    out_x = x + pitch - RING_GAP / 2
-    rect(cell, "Metal5", gap_left - 1.0, plate_bottom, gap_right + 1.0, plate_bottom + 10.0)
-    rect(cell, "Metal5", out_x - 1.0, y + PIN_ROW, out_x + 1.0, plate_bottom + 1.0)
-    via(cell, library, "Metal2", "Metal5", out_x, y + PIN_ROW)
-    ports["out"] = (out_x, y + PIN_ROW)
+    # bottom plates joined across the gap
+    gap_y = y + CAP_PITCH - RING_GAP / 2
+    plate_left = x + RING + RING_CLEAR
+    rect(cell, "Metal5", plate_left + 2.0, gap_y - RING_GAP / 2 - RING - RING_CLEAR,
+         plate_left + 6.0, gap_y + RING_GAP / 2 + RING + RING_CLEAR)
+    points["out"] = (plate_left + 4.0, gap_y)
 
-    # the two rings share vss through a Metal1 strap
-    strap_y = y + RING_Y + RING / 2
-    rect(cell, "Metal1", x + inner + RING, strap_y - RING / 2, x + pitch + RING, strap_y + RING / 2)
-    ports["vss"] = (x + RING / 2, strap_y)
-    return ports
+    # the rings share vss through a Metal1 strap on the right
+    right = x + 2 * RING + INNER
+    rect(cell, "Metal1", right - RING, y + INNER + RING, right, y + CAP_PITCH + RING)
+    points["right"] = right
+    points["top"] = y + CAP_PITCH + INNER + 2 * RING
+    return points
 
 
-def label_ports(cell, ports, metals):
-    for net, (x, y) in ports.items():
-        label(cell, metals[net], net, x, y)
+# Floorplan
+
+def floorplan(library):
+    def n(name, width, length, stripes, gates):
+        return mos(library, name, "n", width, length, stripes, gates)
+
+    def p(name, width, length, stripes, gates):
+        return mos(library, name, "p", width, length, stripes, gates)
+
+    def tap():
+        return well_tap(library, "ntap")
+
+    # NMOS array, 1 um by 10 um fingers
+    def sink(side):
+        return n(f"MN_sink{side}", 1, 10, ["vss", f"fn{side}"], ["vbn"])
+
+    def sinks(pattern):
+        return [sink(int(side)) for side in pattern]
+
+    def ndummy():
+        return n("dummy", 1, 10, ["vss", "vss"], ["vss"])
+
+    array = [
+        [ndummy()] + sinks("1221") + [n("MN_ref", 1, 10, ["vss", "vbn"], ["vbn"])] + sinks("1221") + [ndummy()],
+        [ndummy()] + sinks("2112") + [n("MN_ref_mir", 1, 10, ["vss", "ref_m"], ["vbn"])] + sinks("2112") + [ndummy()],
+        [ndummy()] + sinks("1221") + [n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"]),
+                                      n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"])] + sinks("1221") + [ndummy()],
+        [ndummy()] + sinks("2112") + [n("MN_bpc", 1, 10, ["vss", "bpc_d"], ["vbn"])] + sinks("2112") + [ndummy()],
+    ]
+    rows = [Row(f"array{index + 1}", units, False) for index, units in enumerate(array)]
+
+    # NMOS of the enable, bias, fold and output blocks
+    rows.append(Row("nmos", [
+        n("MN_inv1", 0.3, 0.13, ["vss", "enb_i"], ["en"]),
+        n("MN_inv2", 0.3, 0.13, ["vss", "en_i"], ["enb_i"]),
+        None,
+        n("MN_ibias_clamp", 0.5, 0.13, ["vss", "ibias"], ["enb_i"]),
+        n("MN_refc", 0.4, 0.5, ["vbn", "ibias"], ["ibias"]),
+        n("MN_vbn_clamp", 0.5, 0.13, ["vss", "vbn"], ["enb_i"]),
+        n("MN_ref_cas", 0.4, 0.5, ["ref_m", "ref_d"], ["ibias"]),
+        n("MN_bpc_sw", 0.3, 0.13, ["bpc_d", "vbpc"], ["en_i"]),
+        n("MN_bnc_foot", 1.2, 6, ["vss", "bnc_s"], ["bnc_s"]),
+        n("MN_bnc", 0.4, 0.5, ["bnc_s", "vbnc"], ["vbnc"]),
+        n("MN_vbnc_clamp", 0.5, 0.13, ["vss", "vbnc"], ["enb_i"]),
+        None,
+        n("MN_cas1", 2, 0.5, ["fn1", "d1"], ["vbnc"]),
+        n("MN_cas2", 2, 0.5, ["fn2", "gn"], ["vbnc"]),
+        None,
+        n("MN_pstack_sw", 0.3, 0.13, ["pstack_d", "vabp"], ["en_i"]),
+        n("MN_vabn_clamp", 0.3, 0.13, ["vss", "vabn"], ["enb_i"]),
+        n("MN_ab_sw", 1, 0.13, ["gn", "nab"], ["en_i"]),
+        n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
+        n("MN_d2", 1, 1, ["nstack", "vabn"], ["vabn"]),
+        n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
+        None,
+        n("MN_gn_clamp", 0.5, 0.13, ["vss", "gn"], ["enb_i"]),
+        n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
+        n("MN_d1", 2.08, 0.13, ["vss", "nstack"], ["nstack"]),
+        n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
+    ], False, order_drains=["out"]))
+
+    # PMOS of the enable, bias, fold and output blocks
+    rows.append(Row("pmos", [
+        tap(),
+        p("MP_inv1", 0.3, 0.5, ["vdd", "enb_i"], ["en"]),
+        p("MP_inv2", 0.6, 0.5, ["vdd", "en_i"], ["enb_i"]),
+        None,
+        p("MP_vbp_clamp", 0.5, 0.13, ["vdd", "vbp"], ["en_i"]),
+        p("MP_ref_sw", 0.3, 0.5, ["ref_d", "vbp"], ["enb_i"]),
+        p("MP_vbpc_clamp", 0.5, 0.13, ["vdd", "vbpc"], ["en_i"]),
+        p("MP_bpc", 0.15, 3.5, ["vdd", "vbpc"], ["vbpc"]),
+        None,
+        p("MP_d1_clamp", 0.5, 0.13, ["vdd", "d1"], ["en_i"]),
+        p("MP_cas1", 3.5, 0.5, ["fp1", "d1", "fp1"], ["vbpc"] * 2),
+        p("MP_cas2", 3.5, 0.5, ["fp2", "gp", "fp2"], ["vbpc"] * 2),
+        None,
+        p("MP_vabp_clamp", 0.3, 0.13, ["vdd", "vabp"], ["en_i"]),
+        p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
+        p("MP_d2", 2, 0.5, ["pstack", "vabp"], ["vabp"]),
+        p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
+        None,
+        p("MP_gp_clamp", 0.5, 0.13, ["vdd", "gp"], ["en_i"]),
+        p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
+        p("MP_d1", 2, 0.5, ["vdd", "pstack"], ["pstack"]),
+        p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
+        tap(),
+    ], True, order_drains=["out"]))
+
+    # PMOS bias array, 0.5 um by 2 um fingers, and the input pair
+    def unit(name, drain):
+        return p(name, 0.5, 2, ["vdd", drain], ["vbp"])
+
+    def pdummy(width, length):
+        return p("dummy", width, length, ["vdd", "vdd"], ["vdd"])
+
+    tails = [unit("MP_tail", "tail") for _ in range(6)]
+    bias = ([pdummy(0.5, 2)] + tails + [unit("MP_nstack", "vabn"), unit("MP_ref", "vbp"), unit("MP_bnc", "vbnc"),
+            unit("MP_nstack", "vabn")] + [unit("MP_tail", "tail") for _ in range(6)] + [pdummy(0.5, 2)])
+    fingers = {"A": ("MP_in1", "fn1", "inn"), "B": ("MP_in2", "fn2", "inp")}
+    pair = [p(fingers[side][0], 5, 0.8, ["tail", fingers[side][1]], [fingers[side][2]])
+            for side in "ABBAABBABAABBAAB"]
+    rows.append(Row("bias", [tap()] + bias + [None] + [pdummy(5, 0.8)] + pair + [pdummy(5, 0.8), tap()], True))
+
+    # top mirror, two rows of six 7 um by 6 um fingers
+    def mirror(pattern):
+        return ([tap(), pdummy(7, 6)] + [p(f"MP_mir{side}", 7, 6, ["vdd", f"fp{side}"], ["d1"]) for side in pattern]
+                + [pdummy(7, 6), tap()])
+
+    rows.append(Row("mirror1", mirror("122112"), True))
+    rows.append(Row("mirror2", mirror("211221"), True))
+    return rows
 
 
-def main(output=GDS):
+# Assembly
+
+RAIL = 3.0
+AREA_LEFT = 3.0
+EDGE_RISERS = {"vss": 1.0, "vdd": 2.0}
+CAP_CLEAR = 6.0
+PORT_TRACKS = {"inp": "bias", "inn": "bias", "ibias": "nmos", "en": "nmos"}
+
+
+def blocks():
+    """Instance name to subcircuit, from the schematic files."""
+    owner = {}
+    for path in SCHEMATICS:
+        subcircuit = None
+        with open(path) as deck:
+            for line in deck:
+                words = line.split()
+                if words and words[0].lower() == ".subckt":
+                    subcircuit = words[1]
+                    owner[subcircuit] = words[2:]
+                elif words and words[0].upper().startswith("X") and subcircuit:
+                    owner[words[0][1:]] = subcircuit
+    return owner
+
+
+def stack_rows(cell, library, rows):
+    """Bottom to top: ptap strip under each NMOS row, gate channel, row, drain channel."""
+    y = RAIL + 0.8
+    strips = []
+    for row in rows:
+        row.gate_channel = Channel(row.gate_pins(), False, row.order_gates)
+        row.drain_channel = Channel(row.drain_pins(), True, row.order_drains)
+        if not row.pmos:
+            strips.append(y)
+            y += 0.4 + 0.6
+        lowest = min(pin[1] for pin in row.gate_pins()) - 0.12 - 0.31 - 0.3
+        row.y = snap(y + row.gate_channel.depth - lowest)
+        row.gate_channel.set_base(row.y + lowest)
+        row.drain_channel.set_base(snap(row.y + row.height + 0.35))
+        y = row.drain_channel.high + 0.6
+    return y, strips
+
+
+def main(output=GDS, block=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = library.new_cell("bomac_comp")
-    ports = compensation(top, library, 0.0, 0.0)
-    label_ports(top, ports, {"fp2": "Metal2", "fn2": "Metal2", "out": "Metal2", "vss": "Metal1"})
+    owner = blocks()
+    top = library.new_cell(block or "bomac")
+    rows = floorplan(library)
+
+    right = max(row.place_x(AREA_LEFT) for row in rows)
+    if block:
+        # a block alone, for matching it by itself; dummies and taps stay in every row
+        for row in rows:
+            row.units = [unit for unit in row.units if unit is not None
+                         and (unit.name in ("dummy", "ntap") or owner.get(unit.name) == block)]
+        rows = [row for row in rows if any(owner.get(unit.name) == block for unit in row.units)]
+        ports = owner[block]
+    else:
+        ports = ["vdd", "vss", "inp", "inn", "out", "ibias", "en"]
+
+    height, strips = stack_rows(top, library, rows)
+
+    # devices, wells, stubs
+    for row in rows:
+        for unit in row.devices:
+            place(top, unit.template.cell, unit.x, row.y)
+        draw_wells(top, row)
+        draw_gates(top, row, row.gate_channel)
+        draw_drains(top, row, row.drain_channel)
+
+    # caps and the outer frame
+    if block:
+        width = right + 3.0
+        top_y = height + 0.5
+    else:
+        cap_x = right + CAP_CLEAR
+        cap_points = compensation(top, library, cap_x, RAIL / 2 - RING)
+        width = cap_points["right"] + 1.5
+        top_y = max(height + 0.5, cap_points["top"] + 0.5)
+        # Cc_n's ring lies under the vss rail
+        for x in range(int(cap_x) + 2, int(cap_points["right"]) - 1, 4):
+            via(top, library, "Metal1", "Metal2", x, RAIL / 2 - RING / 2, columns=2, rows=1)
+    rect(top, "Metal2", 0, 0, width, RAIL)
+    rect(top, "Metal2", 0, top_y, width, top_y + RAIL)
+    rail_y = {"vss": RAIL / 2, "vdd": top_y + RAIL / 2}
+
+    # substrate strips, tied at the vss risers
+    edge = {net: [x, right + x] for net, x in EDGE_RISERS.items()}
+    for y in strips:
+        substrate_strip(top, library, 0.5, right + 1.5, y)
+        for x in edge["vss"]:
+            box(top, "Via1", x, y + 0.2, 0.19, 0.19)
+            box(top, "Metal2", x, y + 0.2, 0.6, 0.3)
+            box(top, "Via2", x, y + 0.2, 0.19, 0.19)
+
+    # attachments of each net: (y, channel or None)
+    attach = {}
+    for row in rows:
+        for channel in (row.gate_channel, row.drain_channel):
+            for net, y in channel.y.items():
+                attach.setdefault(net, []).append((y, channel))
+    extra = {net: [y] for net, y in rail_y.items()}
+    extra["vss"] += [y + 0.2 for y in strips]
+    if not block:
+        for net in ("fp2", "fn2", "out"):
+            extra[net] = [cap_points[net][1]]
+
+    reach = {}
+    risers = []
+
+    def riser(net, x, width=RISER):
+        ys = [y for y, _ in attach.get(net, [])] + extra.get(net, [])
+        if net in rail_y:
+            ys += [rail_y[net] - 0.6, rail_y[net] + 0.6]
+        low, high = min(ys), max(ys)
+        rect(top, "Metal3", x - width / 2, low - 0.15, x + width / 2, high + 0.15)
+        for y, channel in attach.get(net, []):
+            box(top, "Via2", x, y, 0.19, 0.19)
+            reach.setdefault((id(channel), net), []).append(x)
+        if net in rail_y:
+            for offset in (-0.6, 0, 0.6):
+                box(top, "Via2", x, rail_y[net] + offset, 0.19, 0.19)
+        risers.append((x, low, high, width))
+
+    for net, xs in edge.items():
+        for x in xs:
+            riser(net, x)
+
+    def free(x, low, high, width):
+        for other_x, other_low, other_high, other_width in risers:
+            if abs(x - other_x) < (width + other_width) / 2 + 0.3 and low < other_high + 0.5 and high > other_low - 0.5:
+                return False
+        return AREA_LEFT < x < right
+
+    nets = [net for net in attach if net not in edge
+            and len(attach[net]) + len(extra.get(net, [])) > 1]
+    nets.sort(key=lambda net: -(max(y for y, _ in attach[net]) - min(y for y, _ in attach[net])))
+    for net in nets:
+        xs = sorted(pin[0] for row in rows for channel in (row.gate_channel, row.drain_channel)
+                    for pin in channel.pins if pin[-1] == net)
+        ys = [y for y, _ in attach[net]] + extra.get(net, [])
+        thickness = WIDE.get(net, RISER)
+        start = xs[len(xs) // 2]
+        for step in range(2000):
+            x = snap(start + (step // 2 + 1) * 0.25 * (1 if step % 2 else -1) if step else start)
+            if free(x, min(ys), max(ys), thickness):
+                break
+        else:
+            raise RuntimeError(f"no room for the riser of {net}")
+        riser(net, x, thickness)
+
+    # ports on the left edge
+    for net, row_name in PORT_TRACKS.items():
+        if net not in ports:
+            continue
+        row = next(row for row in rows if row.name == row_name)
+        channel = row.gate_channel if net in row.gate_channel.y else row.drain_channel
+        reach.setdefault((id(channel), net), []).append(0.2)
+        label(top, "Metal2", net, 0.3, channel.y[net])
+
+    for row in rows:
+        draw_tracks(top, row.gate_channel, reach)
+        draw_tracks(top, row.drain_channel, reach)
+
+    # the capacitors' nets from their risers
+    if not block:
+        x_of = {net: x for (x, low, high, width), net in zip(risers, ["vss", "vss", "vdd", "vdd"] + nets)}
+        for net in ("fp2", "fn2"):
+            x, y = x_of[net], cap_points[net][1]
+            via(top, library, "Metal3", "Metal4", x, y, columns=1, rows=1)
+            rect(top, "Metal4", x - 0.3, y - 0.5, cap_points[net][0] + 0.5, y + 0.5)
+        x, y = x_of["out"], cap_points["out"][1]
+        via(top, library, "Metal3", "Metal5", x, y, columns=2, rows=2)
+        rect(top, "Metal5", x - 0.4, y - 0.5, width, y + 0.5)
+        via(top, library, "Metal3", "Metal5", width - 0.6, y, columns=2, rows=2)
+        rect(top, "Metal3", width - 1.0, y - 0.5, width, y + 0.5)
+        label(top, "Metal3", "out", width - 0.3, y)
+
+    for net in ("vss", "vdd"):
+        if net in ports:
+            label(top, "Metal2", net, 1.0, rail_y[net])
+    if block:
+        labelled = set(PORT_TRACKS) | {"vss", "vdd"}
+        for net in ports:
+            if net in labelled or net not in attach:
+                continue
+            y, channel = attach[net][0]
+            label(top, "Metal2", net, channel.spans()[net][0], y)
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     library.write_gds(output)
+    print(f"{output}: {width:.1f} um by {top_y + RAIL:.1f} um")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default=GDS)
+    parser.add_argument("--block", help="one subcircuit alone, as its own top cell")
+    arguments = parser.parse_args()
+    main(arguments.output, arguments.block)

@@ -209,11 +209,20 @@ _templates = {}
 
 
 def well_tap(library, name):
+    """n-well tie drawn here: the ntap1 PCell's nBuLay fails NBL.a in a row."""
     template = _templates.get("ntap")
     if template is None:
-        template = Template(library, "ntap1", w="1u", l="1u")
-        template.stripes = [(0.42, 0.03, 0.58, 0.97)]
+        cell = library.new_cell("ntap")
+        rect(cell, "Activ", 0, 0, 0.5, 1.0)
+        rect(cell, "Metal1", 0.12, 0, 0.38, 1.0)
+        for y in (0.17, 0.53):
+            rect(cell, "Cont", 0.17, y, 0.33, y + 0.16)
+        rect(cell, "NWell", -0.24, -0.24, 0.74, 1.24)
+        template = Template.__new__(Template)
+        template.cell = cell
+        template.stripes = [(0.17, 0, 0.33, 1.0)]
         template.gates = []
+        template.left, template.bottom, template.right, template.top = 0, 0, 0.5, 1.0
         _templates["ntap"] = template
     return Unit(name, template, ["vdd"], [], pmos=True)
 
@@ -478,21 +487,21 @@ def floorplan(library):
         tap(),
         p("MP_inv1", 0.3, 0.5, ["vdd", "enb_i"], ["en"]),
         p("MP_inv2", 0.6, 0.5, ["vdd", "en_i"], ["enb_i"]),
-        None,
+        tap(),
         p("MP_vbp_clamp", 0.5, 0.13, ["vdd", "vbp"], ["en_i"]),
         p("MP_ref_sw", 0.3, 0.5, ["ref_d", "vbp"], ["enb_i"]),
         p("MP_vbpc_clamp", 0.5, 0.13, ["vdd", "vbpc"], ["en_i"]),
         p("MP_bpc", 0.15, 3.5, ["vdd", "vbpc"], ["vbpc"]),
-        None,
+        tap(),
         p("MP_d1_clamp", 0.5, 0.13, ["vdd", "d1"], ["en_i"]),
         p("MP_cas1", 3.5, 0.5, ["fp1", "d1", "fp1"], ["vbpc"] * 2),
         p("MP_cas2", 3.5, 0.5, ["fp2", "gp", "fp2"], ["vbpc"] * 2),
-        None,
+        tap(),
         p("MP_vabp_clamp", 0.3, 0.13, ["vdd", "vabp"], ["en_i"]),
         p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
         p("MP_d2", 2, 0.5, ["pstack", "vabp"], ["vabp"]),
         p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
-        None,
+        tap(),
         p("MP_gp_clamp", 0.5, 0.13, ["vdd", "gp"], ["en_i"]),
         p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
         p("MP_d1", 2, 0.5, ["vdd", "pstack"], ["pstack"]),
@@ -507,18 +516,21 @@ def floorplan(library):
     def pdummy(width, length):
         return p("dummy", width, length, ["vdd", "vdd"], ["vdd"])
 
-    tails = [unit("MP_tail", "tail") for _ in range(6)]
-    bias = ([pdummy(0.5, 2)] + tails + [unit("MP_nstack", "vabn"), unit("MP_ref", "vbp"), unit("MP_bnc", "vbnc"),
-            unit("MP_nstack", "vabn")] + [unit("MP_tail", "tail") for _ in range(6)] + [pdummy(0.5, 2)])
+    def tails():
+        return [unit("MP_tail", "tail") for _ in range(3)]
+
+    bias = ([pdummy(0.5, 2)] + tails() + [tap()] + tails() + [unit("MP_nstack", "vabn"), unit("MP_ref", "vbp"),
+            unit("MP_bnc", "vbnc"), unit("MP_nstack", "vabn")] + tails() + [tap()] + tails() + [pdummy(0.5, 2)])
     fingers = {"A": ("MP_in1", "fn1", "inn"), "B": ("MP_in2", "fn2", "inp")}
     pair = [p(fingers[side][0], 5, 0.8, ["tail", fingers[side][1]], [fingers[side][2]])
             for side in "ABBAABBABAABBAAB"]
+    pair = pair[:8] + [tap()] + pair[8:]
     rows.append(Row("bias", [tap()] + bias + [None] + [pdummy(5, 0.8)] + pair + [pdummy(5, 0.8), tap()], True))
 
     # top mirror, two rows of six 7 um by 6 um fingers
     def mirror(pattern):
-        return ([tap(), pdummy(7, 6)] + [p(f"MP_mir{side}", 7, 6, ["vdd", f"fp{side}"], ["d1"]) for side in pattern]
-                + [pdummy(7, 6), tap()])
+        fingers = [p(f"MP_mir{side}", 7, 6, ["vdd", f"fp{side}"], ["d1"]) for side in pattern]
+        return [tap(), pdummy(7, 6)] + fingers[:3] + [tap()] + fingers[3:] + [pdummy(7, 6), tap()]
 
     rows.append(Row("mirror1", mirror("122112"), True))
     rows.append(Row("mirror2", mirror("211221"), True))

@@ -103,6 +103,15 @@ def box(cell, layer, x, y, width, height):
     rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
+def via_array(cell, layer, x, y, width, height, size=0.19, pitch=0.41):
+    """As many vias as fit where a width x height crossing leaves 0.05 um all round."""
+    columns = max(1, int((width - 0.1 - size) / pitch) + 1)
+    rows = max(1, int((height - 0.1 - size) / pitch) + 1)
+    for column in range(columns):
+        for row in range(rows):
+            box(cell, layer, x + (column - (columns - 1) / 2) * pitch, y + (row - (rows - 1) / 2) * pitch, size, size)
+
+
 def label(cell, metal, text, x, y):
     """Port label on the metal's pin-text layer; it must sit on that metal in the top cell."""
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYERS[metal][0], texttype=PIN_TEXT))
@@ -239,7 +248,13 @@ GATE_PAD = 0.30
 RISER = 0.2
 RISER_PITCH = 0.5
 
-WIDE = {"out": 0.6, "vdd": 0.6, "vss": 0.6}
+WIDE = {"out": 0.8, "vdd": 0.6, "vss": 0.6}
+OUTPUT_PAIR = ("MN_out", "MP_out")
+
+# gp and gn keep 1 um from out and the enable nets, without shields
+QUIET = {"gp", "gn"}
+NOISY = {"out", "en", "en_i", "enb_i"}
+QUIET_SPACE = 1.0
 
 
 class Row:
@@ -297,9 +312,12 @@ class Channel:
         offsets = {}
         position = 0.0
         previous = 0.0
+        last = None
         for net in nets:
             width = WIDE.get(net, TRACK)
-            position += (previous + width) / 2 + (TRACK_SPACE if offsets else 0)
+            space = QUIET_SPACE if {net, last} & QUIET and {net, last} & NOISY else TRACK_SPACE
+            position += (previous + width) / 2 + (space if offsets else 0)
+            last = net
             offsets[net] = position
             previous = width
         self.offsets = offsets
@@ -323,11 +341,31 @@ class Channel:
 
 
 def draw_drains(cell, row, channel):
-    for x, top, net in row.drain_pins():
-        y_track = channel.y[net]
-        rect(cell, "Metal1", x - STUB / 2, row.y + top - 0.1, x + STUB / 2, y_track)
-        box(cell, "Metal1", x, y_track, *PAD)
-        box(cell, "Via1", x, y_track, 0.19, 0.19)
+    for unit in row.devices:
+        last = len(unit.stripes) - 1
+        for index, ((x0, y0, x1, y1), net) in enumerate(zip(unit.template.stripes, unit.stripes)):
+            x = snap(unit.x + (x0 + x1) / 2)
+            bottom, top = row.y + y0, row.y + y1
+            y_track = channel.y[net]
+            if unit.name in OUTPUT_PAIR and net == "out":
+                # out strapped on Metal2 straight into the first track
+                rect(cell, "Metal1", x - 0.13, bottom, x + 0.13, top)
+                count = int((top - bottom - 0.3) / 0.45) + 1
+                for step in range(count):
+                    box(cell, "Via1", x, bottom + 0.25 + step * 0.45, 0.19, 0.19)
+                rect(cell, "Metal2", x - 0.25, bottom, x + 0.25, y_track)
+                continue
+            left, right = x - STUB / 2, x + STUB / 2
+            if unit.name in OUTPUT_PAIR and index in (0, last):
+                # the supply strap widened outward to 0.5 um for the output current
+                if index == 0:
+                    left = right - 0.5
+                else:
+                    right = left + 0.5
+                rect(cell, "Metal1", left, bottom, right, top)
+            rect(cell, "Metal1", left, top - 0.1, right, y_track)
+            box(cell, "Metal1", x, y_track, *PAD)
+            box(cell, "Via1", x, y_track, 0.19, 0.19)
 
 
 def draw_gates(cell, row, channel):
@@ -355,7 +393,7 @@ def draw_tracks(cell, channel, reach):
             low, high = middle - 0.5, middle + 0.5
         width = WIDE.get(net, TRACK)
         y = channel.y[net]
-        rect(cell, "Metal2", low - 0.2, y - width / 2, high + 0.2, y + width / 2)
+        rect(cell, "Metal2", low - 0.6, y - width / 2, high + 0.6, y + width / 2)
 
 
 def draw_wells(cell, row):
@@ -541,7 +579,8 @@ def floorplan(library):
 
 RAIL = 3.0
 AREA_LEFT = 3.0
-EDGE_RISERS = {"vss": 1.0, "vdd": 2.0}
+EDGE_RISERS = {"vss": 1.0, "vdd": 2.6}
+EDGE_RISER = 1.0
 CAP_CLEAR = 6.0
 PORT_TRACKS = {"inp": "bias", "inn": "bias", "ibias": "nmos", "en": "nmos"}
 
@@ -652,22 +691,23 @@ def main(output=GDS, block=None):
         if net in rail_y:
             ys += [rail_y[net] - 0.6, rail_y[net] + 0.6]
         low, high = min(ys), max(ys)
-        rect(top, "Metal3", x - width / 2, low - 0.15, x + width / 2, high + 0.15)
+        rect(top, "Metal3", x - width / 2, low - 0.5, x + width / 2, high + 0.5)
         for y, channel in attach.get(net, []):
-            box(top, "Via2", x, y, 0.19, 0.19)
+            via_array(top, "Via2", x, y, width, WIDE.get(net, TRACK))
             reach.setdefault((id(channel), net), []).append(x)
         if net in rail_y:
             for offset in (-0.6, 0, 0.6):
-                box(top, "Via2", x, rail_y[net] + offset, 0.19, 0.19)
-        risers.append((x, low, high, width))
+                via_array(top, "Via2", x, rail_y[net] + offset, width, 0.2)
+        risers.append((x, low, high, width, net))
 
     for net, xs in edge.items():
         for x in xs:
-            riser(net, x)
+            riser(net, x, EDGE_RISER)
 
-    def free(x, low, high, width):
-        for other_x, other_low, other_high, other_width in risers:
-            if abs(x - other_x) < (width + other_width) / 2 + 0.3 and low < other_high + 0.5 and high > other_low - 0.5:
+    def free(x, low, high, width, net):
+        for other_x, other_low, other_high, other_width, other in risers:
+            space = QUIET_SPACE if {net, other} & QUIET and {net, other} & NOISY else 0.3
+            if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 0.5 and high > other_low - 0.5:
                 return False
         return AREA_LEFT < x < right
 
@@ -682,7 +722,7 @@ def main(output=GDS, block=None):
         start = xs[len(xs) // 2]
         for step in range(2000):
             x = snap(start + (step // 2 + 1) * 0.25 * (1 if step % 2 else -1) if step else start)
-            if free(x, min(ys), max(ys), thickness):
+            if free(x, min(ys), max(ys), thickness, net):
                 break
         else:
             raise RuntimeError(f"no room for the riser of {net}")
@@ -694,7 +734,7 @@ def main(output=GDS, block=None):
             continue
         row = next(row for row in rows if row.name == row_name)
         channel = row.gate_channel if net in row.gate_channel.y else row.drain_channel
-        reach.setdefault((id(channel), net), []).append(0.2)
+        reach.setdefault((id(channel), net), []).append(0.6)
         label(top, "Metal2", net, 0.3, channel.y[net])
 
     for row in rows:
@@ -703,7 +743,7 @@ def main(output=GDS, block=None):
 
     # the capacitors' nets from their risers
     if not block:
-        x_of = {net: x for (x, low, high, width), net in zip(risers, ["vss", "vss", "vdd", "vdd"] + nets)}
+        x_of = {net: x for x, low, high, width, net in risers}
         for net in ("fp2", "fn2"):
             x, y = x_of[net], cap_points[net][1]
             via(top, library, "Metal3", "Metal4", x, y, columns=1, rows=1)

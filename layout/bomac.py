@@ -258,8 +258,9 @@ QUIET_SPACE = 1.0
 
 
 class Row:
-    def __init__(self, name, units, pmos, order_gates=(), order_drains=()):
+    def __init__(self, name, units, pmos, order_gates=(), order_drains=(), right=False):
         self.name = name
+        self.right = right
         self.units = units
         self.pmos = pmos
         self.order_gates = list(order_gates)
@@ -518,7 +519,7 @@ def floorplan(library):
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
         n("MN_d1", 2.08, 0.13, ["vss", "nstack"], ["nstack"]),
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
-    ], False, order_drains=["out"]))
+    ], False, order_drains=["out"], right=True))
 
     # PMOS of the enable, bias, fold and output blocks
     rows.append(Row("pmos", [
@@ -545,7 +546,7 @@ def floorplan(library):
         p("MP_d1", 2, 0.5, ["vdd", "pstack"], ["pstack"]),
         p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
         tap(),
-    ], True, order_drains=["out"]))
+    ], True, order_drains=["out"], right=True))
 
     # PMOS bias array, 0.5 um by 2 um fingers, and the input pair
     def unit(name, drain):
@@ -570,8 +571,8 @@ def floorplan(library):
         fingers = [p(f"MP_mir{side}", 7, 6, ["vdd", f"fp{side}"], ["d1"]) for side in pattern]
         return [tap(), pdummy(7, 6)] + fingers[:3] + [tap()] + fingers[3:] + [pdummy(7, 6), tap()]
 
-    rows.append(Row("mirror1", mirror("122112"), True))
-    rows.append(Row("mirror2", mirror("211221"), True))
+    rows.append(Row("mirror1", mirror("122112"), True, right=True))
+    rows.append(Row("mirror2", mirror("211221"), True, right=True))
     return rows
 
 
@@ -625,7 +626,11 @@ def main(output=GDS, block=None):
     top = library.new_cell(block or "bomac")
     rows = floorplan(library)
 
-    right = max(row.place_x(AREA_LEFT) for row in rows)
+    ends = {row.name: row.place_x(AREA_LEFT) for row in rows}
+    right = max(ends.values())
+    for row in rows:
+        if row.right:
+            row.place_x(AREA_LEFT + right - ends[row.name])
     if block:
         # a block alone, for matching it by itself; dummies and taps stay in every row
         for row in rows:

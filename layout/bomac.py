@@ -489,7 +489,9 @@ def floorplan(library):
                                       n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"])] + sinks("1221") + [ndummy()],
         [ndummy()] + sinks("2112") + [n("MN_bpc", 1, 10, ["vss", "bpc_d"], ["vbn"])] + sinks("2112") + [ndummy()],
     ]
-    rows = [Row(f"array{index + 1}", units, False) for index, units in enumerate(array)]
+    # vss runs between the fn1 and fn2 tracks, which would otherwise couple along the whole row
+    rows = [Row(f"array{index + 1}", units, False, order_drains=["fn1", "vss", "fn2"])
+            for index, units in enumerate(array)]
 
     # NMOS of the enable, bias, fold and output blocks
     rows.append(Row("nmos", [
@@ -571,8 +573,8 @@ def floorplan(library):
         fingers = [p(f"MP_mir{side}", 7, 6, ["vdd", f"fp{side}"], ["d1"]) for side in pattern]
         return [tap(), pdummy(7, 6)] + fingers[:3] + [tap()] + fingers[3:] + [pdummy(7, 6), tap()]
 
-    rows.append(Row("mirror1", mirror("122112"), True, right=True))
-    rows.append(Row("mirror2", mirror("211221"), True, right=True))
+    rows.append(Row("mirror1", mirror("122112"), True, order_drains=["fp1", "vdd", "fp2"], right=True))
+    rows.append(Row("mirror2", mirror("211221"), True, order_drains=["fp1", "vdd", "fp2"], right=True))
     return rows
 
 

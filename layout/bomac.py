@@ -1,7 +1,6 @@
 """BOMAC core layout, written to build/gds/bomac.gds by gdstk from the kit's PCells."""
 import argparse
 import os
-import re
 import sys
 import tempfile
 
@@ -163,8 +162,8 @@ def tie_ring(cell, x, y, width, height, ring=0.5):
 class Template:
     """A PCell variant with its source/drain stripes and gate fingers, left to right."""
 
-    def __init__(self, library, kind, **params):
-        self.cell = kit_cell(library, kind, **params)
+    def __init__(self, cell):
+        self.cell = cell
         metal = set()
         poly = set()
         active = []
@@ -188,14 +187,13 @@ class Template:
 
 
 class Unit:
-    def __init__(self, name, template, stripes, gates, pmos=False):
+    def __init__(self, name, template, stripes, gates):
         if len(stripes) != len(template.stripes) or len(gates) != len(template.gates):
             raise ValueError(f"{name}: {len(template.stripes)} stripes and {len(template.gates)} gates drawn")
         self.name = name
         self.template = template
         self.stripes = stripes
         self.gates = gates
-        self.pmos = pmos
         self.x = 0.0
 
     @property
@@ -203,18 +201,18 @@ class Unit:
         return self.template.right - self.template.left
 
 
+_templates = {}
+
+
 def mos(library, name, kind, width, length, stripes, gates):
     """width and length of one finger in um; the PCell gets the total width."""
     fingers = len(gates)
     template = _templates.get((kind, width, length, fingers))
     if template is None:
-        template = Template(library, "pmos" if kind == "p" else "nmos",
-                            w=f"{snap(width * fingers, 0.01)}u", l=f"{length}u", ng=fingers)
+        template = Template(kit_cell(library, "pmos" if kind == "p" else "nmos",
+                                     w=f"{snap(width * fingers, 0.01)}u", l=f"{length}u", ng=fingers))
         _templates[(kind, width, length, fingers)] = template
-    return Unit(name, template, stripes, gates, pmos=kind == "p")
-
-
-_templates = {}
+    return Unit(name, template, stripes, gates)
 
 
 def well_tap(library, name):
@@ -227,13 +225,8 @@ def well_tap(library, name):
         for y in (0.17, 0.53):
             rect(cell, "Cont", 0.17, y, 0.33, y + 0.16)
         rect(cell, "NWell", -0.24, -0.24, 0.74, 1.24)
-        template = Template.__new__(Template)
-        template.cell = cell
-        template.stripes = [(0.17, 0, 0.33, 1.0)]
-        template.gates = []
-        template.left, template.bottom, template.right, template.top = 0, 0, 0.5, 1.0
-        _templates["ntap"] = template
-    return Unit(name, template, ["vdd"], [], pmos=True)
+        template = _templates["ntap"] = Template(cell)
+    return Unit(name, template, ["vdd"], [])
 
 
 # Rows and channels
@@ -246,7 +239,6 @@ STUB = 0.16
 PAD = (0.26, 0.30)  # Metal1 under a Via1, so both the side and the end enclosures hold
 GATE_PAD = 0.30
 RISER = 0.2
-RISER_PITCH = 0.5
 
 WIDE = {"out": 0.8, "vdd": 0.6, "vss": 0.6}
 OUTPUT_PAIR = ("MN_out", "MP_out")
@@ -423,7 +415,7 @@ CAP_PITCH = INNER + 2 * RING + RING_GAP
 
 
 def compensation(cell, library, x, y):
-    """Cc_n over Cc_p's shadow: Cc_n at the bottom, Cc_p above it, each in its tie ring.
+    """Cc_n at the bottom and Cc_p above it, each in its tie ring.
 
     (x, y) is the outer corner of Cc_n's ring. Returns the nets' attachment points:
     fp2 and fn2 on Metal4 left of the rings, out on Metal5 in the gap between them.

@@ -2,8 +2,9 @@ BOMAC core layout
 =================
 
 The core is drawn by ``layout/bomac.py`` into ``build/gds/bomac.gds`` (``make
-gds``). Every transistor is a PCell of the kit, one instance for each matched
-finger, and the script places and wires them for this core alone. The drawn
+gds``). Every transistor is a PCell of the kit, with one instance for each
+finger of the matched arrays, and the script places and wires them for this
+core alone. The drawn
 macro is 208.3 um by 131.3 um. The area that counts is ``bomac.area_um2`` from
 the LVS check, 27,345 um² in the run listed under Results.
 

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fnmatch
 import json
 import math
 import re
@@ -17,6 +18,25 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"sample (\d+)")
 SAMPLES_A_LINE = 10
+
+# the top cell is included by every deck rather than listed in [library]
+TOP_CELL = ("bomac", "spice/bomac.spice")
+
+# inputs besides the netlists, judged by the checkout when the report is written
+OTHER_INPUTS = ["benches", "bomac_meas", "signoff", "crossings/bomac_crossings.toml"]
+
+# ngspice lines that void a run or hint at a bad operating point
+TROUBLE = re.compile(r"error|too small|singular|not converge|no convergence|abort|fail",
+                     re.IGNORECASE)
+OSDI_WARNING = re.compile(r"OSDI\(debug\) (\S+): WARNING")
+
+# worst figures of the first cut's review run at the crossings: row, figure, place
+FIRST_CUT = [
+    ("ugb", "211", {"process": "ss", "vdd": 1.08, "temp": 70, "passives": "wcs"}),
+    ("gain_margin_20k", "17.0", {"process": "ff", "vdd": 1.32, "temp": 0, "cload": 5e-12}),
+    ("noise_1k", "298", {"process": "ff", "vdd": 1.08, "temp": 70}),
+    ("dc_gain", "70.7", {"process": "ff", "vdd": 1.08, "temp": 70}),
+]
 
 
 class ReportError(Exception):
@@ -37,14 +57,34 @@ def read_config(path, seen=()):
     if isinstance(included, str):
         included = [included]
 
-    corners, rows = [], []
+    config = {"corners": [], "rows": [], "library": {}, "names": []}
     for name in included:
-        inner_corners, inner_rows = read_config(name, seen + (path,))
-        corners += inner_corners
-        rows += inner_rows
-    corners += [dict(corner, origin=str(path)) for corner in data.get("corner", [])]
-    rows += data.get("spec", [])
-    return corners, rows
+        inner = read_config(name, seen + (path,))
+        config["corners"] += inner["corners"]
+        config["rows"] += inner["rows"]
+        config["library"].update(inner["library"])
+        config["names"] += inner["names"]
+    config["corners"] += [dict(corner, origin=str(path)) for corner in data.get("corner", [])]
+    config["rows"] += data.get("spec", [])
+    config["library"].update(data.get("library", {}))
+    config["names"].append(data.get("name", path.stem))
+    return config
+
+
+def read_pending():
+    # the sign-off configuration's open items, to explain a failure the crossings share
+    path = ROOT / "signoff" / "pending"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        return {}
+    pending = {}
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        pending[key] = reason.strip()
+    return pending
 
 
 # Run output
@@ -127,16 +167,132 @@ def run_date(run):
     return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
-def checkout():
+def git(*args):
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 cwd=ROOT, check=True, capture_output=True, text=True).stdout
+        return subprocess.run(["git", *args], cwd=ROOT, check=True, capture_output=True,
+                              text=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"git cannot name the checkout: {error}") from None
-    files = sorted(line[3:] for line in changed.splitlines())
-    return commit, files
+        raise ReportError(f"git {' '.join(args)}: {error}") from None
+
+
+def significant(text):
+    # netlist lines as ngspice reads them, without comments, blank lines or spacing
+    lines = []
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            lines.append(" ".join(line.split()).casefold())
+    return lines
+
+
+def top_cell(deck, name):
+    lines, inside = [], False
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        if inside:
+            lines.append(line)
+        if inside and words[:2] == [".ends", name]:
+            return "\n".join(lines)
+    return None
+
+
+def simulated_circuit(run, library, commit):
+    """The netlists that the run simulated, against the commit's schematics.
+    Returns the kinds of netlist copied and a list of differences."""
+    folder = run / "netlists"
+    copies = sorted(folder.glob("*.spice"))
+    if not copies:
+        raise ReportError(f"{folder}: no netlist was copied by the run")
+    pattern = library.get("schematic")
+    if not isinstance(pattern, str):
+        raise ReportError("[library] schematic is not one path pattern")
+
+    kinds, differences = set(), []
+    for copy in copies:
+        cell, _, kind = copy.name.removesuffix(".spice").partition(".")
+        kinds.add(kind or "plain")
+        if kind != "schematic":
+            continue
+        source = pattern.format(cell=cell)
+        committed = git("show", f"{commit}:{source}")
+        if significant(committed) != significant(copy.read_text()):
+            differences.append(f"{source} (as {copy.name})")
+
+    name, source = TOP_CELL
+    committed = significant(git("show", f"{commit}:{source}"))
+    decks = sorted((run / "spec").glob("*/*/run.sp"))
+    if not decks:
+        raise ReportError(f"{run}/spec: no deck was written by the run")
+    unlike = []
+    for deck in decks:
+        text = top_cell(deck.read_text(), name)
+        if text is None or significant(text) != committed:
+            unlike.append(deck.parent.name)
+    if unlike:
+        differences.append(f"{source} in {len(unlike)} of {len(decks)} decks")
+    return kinds, differences
+
+
+def checkout():
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", *OTHER_INPUTS)
+    return commit, sorted(line[3:] for line in changed.splitlines())
+
+
+def corner_of(folder, names):
+    matches = [name for name in names if folder == name or folder.startswith(name + "_")]
+    return max(matches, key=len) if matches else None
+
+
+def read_runs(run, names):
+    """Each simulation's bench and corner, and what its ngspice log says."""
+    benches, logs = {}, []
+    for bench in sorted(path for path in (run / "spec").iterdir() if path.is_dir()):
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner = corner_of(folder.name, names)
+            if corner is None:
+                raise ReportError(f"{folder}: names no corner of the configuration")
+            entry = benches.setdefault(bench.name, {"corners": [], "runs": 0})
+            entry["runs"] += 1
+            if corner not in entry["corners"]:
+                entry["corners"].append(corner)
+            logs.append(read_log(folder / "run.log"))
+    if not logs:
+        raise ReportError(f"{run}/spec: no simulation was run")
+    return benches, logs
+
+
+def read_log(path):
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        return {"path": path, "missing": str(error)}
+    log = {"path": path, "analyses": 0, "stepping": 0, "stepped": 0, "trouble": [],
+           "searching": set(), "after": []}
+    search = False
+    for line in lines:
+        warning = OSDI_WARNING.match(line)
+        if warning:
+            # warnings are kept apart from trouble: they name the device, not a failure
+            if search:
+                log["searching"].add(warning.group(1))
+            else:
+                log["after"].append(line.strip())
+            continue
+        if line.startswith("Doing analysis"):
+            log["analyses"] += 1
+        if line.startswith("Using SPARSE"):
+            search = True
+        if "Starting dynamic gmin stepping" in line:
+            log["stepping"] += 1
+        if "gmin stepping completed" in line:
+            log["stepped"] += 1
+        if re.search(r"gmin stepping completed|Initial Transient Solution|No. of Data Rows", line):
+            search = False
+        if TROUBLE.search(line):
+            log["trouble"].append(line.strip())
+    return log
 
 
 # Judging a single figure against its row, for the detail tables only
@@ -164,17 +320,18 @@ def number(value):
 
 # reStructuredText
 
-def list_table(header, lines, widths=None):
-    out = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append("   :widths: " + " ".join(str(width) for width in widths))
-    out.append("")
-    for line in [header] + lines:
-        for index, cell in enumerate(line):
-            mark = "   * -" if index == 0 else "     -"
-            out.append(f"{mark} {cell}" if str(cell) else mark)
-    out.append("")
-    return out
+def simple_table(header, lines):
+    rows = [[str(cell) for cell in line] for line in [header] + lines]
+    for row in rows[1:]:
+        if not row[0]:
+            raise ReportError("a table line has an empty first cell")
+    widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def text(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, text(rows[0]), rule] + [text(row) for row in rows[1:]] + [rule, ""]
 
 
 def escape(text):
@@ -188,6 +345,11 @@ def point_label(point):
     if match:
         return f"{float(match.group(1)) * 1e12:g} pF"
     return point or "Value"
+
+
+def where_label(where):
+    corner, _, point = where.partition(" ")
+    return f"{corner} {point_label(point)}" if point.startswith("cload=") else where
 
 
 def heading(text, mark):
@@ -227,15 +389,116 @@ def detail(row, entries, corners):
                                      for p in points])
         header = ["Corner"] + [point_label(p) for p in points]
 
-    out = list_table(header, lines) if lines else []
+    out = simple_table(header, lines) if lines else []
     if absent:
         out += [f"No figure at {', '.join(absent)}.", ""]
     return out
 
 
+def runs_section(benches, logs, names):
+    out = heading("Runs", "-")
+    lines = []
+    for bench, entry in benches.items():
+        where = (f"all {len(names)}" if len(entry["corners"]) == len(names)
+                 else ", ".join(entry["corners"]))
+        lines.append([bench, where, entry["runs"]])
+    out += simple_table(["Testbench", "Corners", "Runs"], lines)
+
+    missing = [log for log in logs if "missing" in log]
+    found = [log for log in logs if "missing" not in log]
+    analyses = sum(log["analyses"] for log in found)
+    stepping = sum(log["stepping"] for log in found)
+    unfinished = [log for log in found if log["stepped"] != log["stepping"]]
+    troubled = [log for log in found if log["trouble"]]
+    text = (f"The {len(logs)} simulations ran {analyses} analyses. {stepping} of them "
+            f"found their operating point through dynamic gmin stepping")
+    text += (", and every stepping completed." if not unfinished else
+             f", which did not complete in {len(unfinished)} logs.")
+    if not troubled and not missing:
+        text += " No log reports an error, a time step too small or a failed convergence."
+    out += [text, ""]
+
+    problems = ([f"- {log['path'].parent.name}: no log ({log['missing']})" for log in missing]
+                + [f"- {log['path'].parent.name}: gmin stepping started {log['stepping']} "
+                   f"times and completed {log['stepped']}" for log in unfinished]
+                + [f"- {log['path'].parent.name}: {escape(line)}"
+                   for log in troubled for line in log["trouble"]])
+    if problems:
+        out += ["These logs need a look:", ""] + problems + [""]
+
+    devices = sorted({device for log in found for device in log["searching"]})
+    if devices:
+        warned = sum(1 for log in found if log["searching"])
+        inside = [device for device in devices if ".xdut." in device]
+        text = (f"{warned} logs hold OSDI warnings (a voltage above the model's vmax) from "
+                f"{', '.join(devices)}, all printed while the operating point was still "
+                f"being searched for.")
+        text += (f" Of these, {', '.join(inside)} lie inside the amplifier." if inside else
+                 " None of these devices lies inside the amplifier (xdut).")
+        out += [text, ""]
+    after = [(log, line) for log in found for line in log["after"]]
+    if after:
+        out += ["These warnings come after an operating point was found:", ""]
+        out += [f"- {log['path'].parent.name}: {escape(line)}" for log, line in after]
+        out += [""]
+    elif devices:
+        out[-2] += " No warning follows a converged operating point."
+    return out
+
+
+def place_text(place):
+    parts = [place["process"], f"{place['vdd']:g} V", f"{place['temp']:g} C"]
+    if "passives" in place:
+        parts.append(place["passives"])
+    if "cload" in place:
+        parts.append(f"{place['cload'] * 1e12:g} pF")
+    return ", ".join(parts)
+
+
+def at_place(entries, place, corners):
+    # the run's figure at the first cut's place, the worst one if several corners match
+    names = [corner["name"] for corner in corners
+             if corner["process"] == place["process"] and corner["vdd"] == place["vdd"]
+             and corner["temp"] == place["temp"]
+             and ("passives" not in place or all(corner.get(key) == place["passives"]
+                                                 for key in ("res", "cap", "hbt")))]
+    chosen = [entry for entry in entries if entry["corner"] in names]
+    if "cload" in place:
+        chosen = [entry for entry in chosen
+                  if entry["point"] == f"cload={place['cload']:g}"]
+    return chosen
+
+
+def comparison_section(by_name, values, corners):
+    out = heading("Against the first cut", "-")
+    out += ["The review of the first cut (Design review of the BOMAC plan, Review of the "
+            "first cut) ran six of these crossings and held every binding row there. Its "
+            "worst figures, as the issue that asked for this run quotes them, stand below "
+            "beside this run's worst and this run's figure at the same place.", ""]
+    lines = []
+    for name, figure, place in FIRST_CUT:
+        row = by_name.get(name)
+        entries = values.get(name, [])
+        if row is None or not entries:
+            raise ReportError(f"row {name} of the first cut's figures has no figure in the run")
+        pick = min if "min" in row else max
+        worst = pick(entries, key=lambda e: e["value"])
+        here = at_place(entries, place, corners)
+        here_text = "not run"
+        if here:
+            entry = pick(here, key=lambda e: e["value"])
+            here_text = f"{number(entry['value'])} ({where_label(entry['where'])})"
+        lines.append([name, row.get("unit", ""), f"{figure} ({place_text(place)})",
+                      f"{number(worst['value'])} ({where_label(worst['where'])})", here_text])
+    out += simple_table(["Row", "Unit", "First cut, worst", "This run, worst",
+                         "This run, same place"], lines)
+    return out
+
+
 def write(args):
     run = Path(args.run)
-    corners, rows = read_config(args.config)
+    config = read_config(args.config)
+    corners, rows = config["corners"], config["rows"]
     corner_names = [corner["name"] for corner in corners]
     if len(set(corner_names)) != len(corner_names):
         raise ReportError(f"{args.config}: a corner is named twice")
@@ -256,21 +519,33 @@ def write(args):
             raise ReportError(f"spec/table.md: no line for row {about!r}")
     date = run_date(run)
     commit, changed = checkout()
+    kinds, differences = simulated_circuit(run, config["library"], commit)
+    benches, logs = read_runs(run, corner_names)
+    pending = read_pending()
 
     own = str(Path(args.config))
     crossing_names = [c["name"] for c in corners if c["origin"] == own]
+    locked = len(corners) - len(crossing_names)
     out = [".. generated by crossings/report.py from the output of make crossings;"
            " edit the generator, not this file", ""]
     out += heading("BOMAC at the crossings", "=")
-    locked = len(corners) - len(crossing_names)
-    out += [f"Every testbench of the sign-off configuration was run at the corners below by "
-            f"``make crossings``, which runs ``{args.command}``. The run of {date} used signoff "
-            f"{report['version']} and the schematic netlists of commit {commit}."]
+    out += [f"BOMAC is signed off at {locked} locked corners, where process, supply and "
+            f"temperature push the amplifier the same way. This run adds the "
+            f"{len(crossing_names)} crossings of those ranges, where they pull against each "
+            f"other or against the passives, and it is kept out of CI. Its configuration "
+            f"includes the sign-off one, whose corners cannot be left out, so the locked "
+            f"corners are run again alongside.", ""]
+    text = (f"``make crossings`` ran ``{args.command}`` on {date}, with signoff "
+            f"{report['version']}, on the {' and '.join(sorted(kinds))} netlists of "
+            f"commit {commit}.")
+    if differences:
+        text += f" These netlists differ from the commit: {', '.join(differences)}."
+    else:
+        text += " Every netlist the run simulated equals the commit's."
     if changed:
-        out[-1] += f" These files differed from the commit: {', '.join(changed)}."
-    out += ["", f"The crossings add {len(crossing_names)} corners to the {locked} locked sign-off "
-            f"corners, which the run repeats for comparison. The run is kept out of CI.", ""]
-    out += [f"The run ended SIGNOFF {report['verdict']}.", ""]
+        text += (f" When this file was written, these other inputs differed from the "
+                 f"commit: {', '.join(changed)}.")
+    out += [text, "", f"The run ended SIGNOFF {report['verdict']}.", ""]
 
     out += heading("Corners", "-")
     lines = []
@@ -279,22 +554,34 @@ def write(args):
         lines.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
                       f"{corner['temp']:g}", passives,
                       "crossing" if corner["name"] in crossing_names else "locked sign-off"])
-    out += list_table(["Corner", "MOS", "VDD (V)", "Temp (C)", "Res/cap/HBT", "Kind"], lines)
+    out += simple_table(["Corner", "MOS", "VDD (V)", "Temp (C)", "Res/cap/HBT", "Kind"], lines)
+
+    out += runs_section(benches, logs, corner_names)
 
     out += heading("Rows", "-")
     out += ["The worst value of each row over every corner, load and sample, as signoff's "
             "table gives it.", ""]
-    lines = [[escape(line[key]) for key in ("Row", "Limit", "Worst", "Unit", "Where", "Status")]
-             for line in table]
-    out += list_table(["Row", "Limit", "Worst", "Unit", "Where", "Status"], lines,
-                      [30, 12, 10, 8, 22, 18])
+    names = {row.get("about", row["name"]): row["name"] for row in rows}
+    lines = [[names[line["Row"]], escape(line["Limit"]), line["Worst"] or "none",
+              line["Unit"], escape(where_label(line["Where"])) or "nowhere",
+              escape(line["Status"])] for line in table]
+    out += simple_table(["Row", "Limit", "Worst", "Unit", "Where", "Status"], lines)
+
+    out += comparison_section(by_name, values, corners)
 
     out += heading("Failures", "-")
     failures = []
     for check, result in report["checks"].items():
         for item in result.get("items", []):
-            if item.get("status") != "pass":
-                failures.append(f"- {check} {item.get('name', '')}: {escape(item.get('text', ''))}")
+            if item.get("status") == "pass":
+                continue
+            text = f"- {check} {item.get('name', '')}: {escape(item.get('text', ''))}"
+            keys = [key for key in pending for name in config["names"]
+                    if fnmatch.fnmatchcase(f"{name}:{check}:{item.get('name', '')}", key)]
+            if keys:
+                text += (f". The sign-off configuration lists it as open ({keys[0]}): "
+                         f"{escape(pending[keys[0]])}.")
+            failures.append(text)
     out += failures or ["No check failed."]
     out += [""]
     notes = [f"- {check}: {escape(note)}" for check, result in report["checks"].items()
@@ -308,12 +595,12 @@ def write(args):
         for entry in values.get(name, []):
             if missed(row, entry["value"]):
                 kind = " (stretch)" if row.get("stretch") else ""
-                misses.append([f"{name}{kind}", entry["where"],
+                misses.append([f"{name}{kind}", where_label(entry["where"]),
                                f"{number(entry['value'])} {entry['unit']}", limit_text(row)])
     if misses:
         out += ["Each figure that lies beyond its row's limit, stretch rows included. "
                 "A statistic row is judged on its statistic alone.", ""]
-        out += list_table(["Row", "Where", "Figure", "Limit"], misses, [24, 36, 18, 22])
+        out += simple_table(["Row", "Where", "Figure", "Limit"], misses)
     else:
         out += ["Every figure lies within its row's limit.", ""]
 

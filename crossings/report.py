@@ -541,7 +541,10 @@ def write(args):
             raise ReportError(f"spec/table.md: no line for row {about!r}")
     date = run_date(run)
     commit, changed = checkout()
-    kinds, differences = simulated_circuit(run, config["library"], commit)
+    sources = [config["library"].get("schematic", ""), TOP_CELL[1]]
+    folders = sorted({str(Path(source).parent) for source in sources})
+    netlist_commit = git("log", "-1", "--format=%h", commit, "--", *folders).strip() or commit
+    kinds, differences = simulated_circuit(run, config["library"], netlist_commit)
     benches, logs = read_runs(run, corner_names)
     pending = read_pending()
 
@@ -560,7 +563,7 @@ def write(args):
             f"corners are run again alongside.", ""]
     text = (f"``make crossings`` ran ``{args.command}`` on {date}, with signoff "
             f"{report['version']}, on the {' and '.join(sorted(kinds))} netlists of "
-            f"commit {commit}.")
+            f"commit {netlist_commit}, the last to change {' and '.join(f + '/' for f in folders)}.")
     if differences:
         text += f" These netlists differ from the commit: {', '.join(differences)}."
     else:

@@ -6,14 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test signoff gmid venv crossings gds
+.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot
 
 all: follower
 
-follower: venv
+follower: venv gds
 	signoff sim signoff/bomac.toml follower --corner tt
 
-check: test signoff
+check: test rules signoff
 
 venv: $(VENV)/.done
 
@@ -28,6 +28,13 @@ test: venv
 # the drawn core, written by the layout script and never committed
 gds: venv
 	python3 layout/bomac.py
+
+# our own LU.b and wide-line spacing measurements, with the drawn core's rows
+rules: gds
+	python3 layout/rules.py build/gds/bomac.gds --lu-b-max 20 --margin-min 0
+
+layout-plot: gds
+	python3 layout/plot.py build/gds/bomac.gds doc/layout.png
 
 # every configuration in turn; the open items are printed first
 signoff: venv gds

@@ -121,8 +121,35 @@ def iout(folder):
     return {"source_ua": float(source[-1]) * 1e6, "sink_ua": float(sink[-1]) * 1e6}
 
 
+def flat_name(probe):
+    """A probe of a net inside a block, as it reads in the flat extracted netlist.
+
+    Extraction flattens the core, so v(xdut.xclassab.vabp) is written as
+    v(xdut.xclassab_vabp) there; nets of the top cell keep their names.
+    """
+    inner = probe[2:-1]
+    top, _, rest = inner.partition(".")
+    return f"v({top}.{rest.replace('.', '_')})" if rest else probe
+
+
+def probes(data, path, names):
+    """Each probe under its schematic name, whichever of the two forms the run wrote."""
+    found = {}
+    for name in names:
+        for form in (name, flat_name(name)):
+            if form in data:
+                found[name] = data[form]
+                break
+        else:
+            raise MeasureError(f"{path}: no vector {name} or {flat_name(name)} "
+                               f"(file has {', '.join(data)})")
+    return found
+
+
 def wake(folder):
-    data = read_wrdata(Path(folder) / "wake.txt", ["v(out)", "v(en)"] + BIAS_NODES)
+    path = Path(folder) / "wake.txt"
+    data = read_wrdata(path)
+    data.update(probes(data, path, ["v(out)", "v(en)"] + BIAS_NODES))
     t = data["time"]
     vdd = corner_vdd()
     edge = crossing_time(t, data["v(en)"], vdd / 2, "rising", t[0])

@@ -140,3 +140,46 @@ The margins at ff_1p32V_70C remain MN_sink1 +10, MN_sink2 -18, MN_cas2 +28,
 MP_cas1 -18, MP_cas2 -3, MP_mir1 +43 and MP_mir2 +44 mV, and at ss_1p08V_70C
 MP_cas1 and MP_cas2 +44 and +41 mV. Every binding row still holds there
 (follower error 2.76 mV, DC gain 74.3 dB).
+
+Drawing the core
+----------------
+
+Each of these was found by ``signoff extract signoff/bomac_core.toml`` or by the
+DRC of ``signoff run signoff/bomac_core.toml`` while the core was drawn.
+
+**NBL.a on the kit's n-well tie.** The ntap1 PCell, drawn 1 um by 1 um, brings
+nBuLay, and the KLayout deck flagged its width in the bias and mirror rows. We
+did not find the cause. The n-well ties are now drawn by the script as active,
+contacts and Metal1, without nBuLay.
+
+**LU.a in the long PMOS rows.** Rows over 40 um long had ties only at their ends.
+Ties now sit in the middle of the bias array, the input pair, each mirror row and
+between groups of the PMOS row.
+
+**pSD.b between PMOS units.** PCells placed 0.4 um apart left their pSD 0.04 um
+apart. The units are now 0.7 um apart.
+
+**M2.d on a one-via stack.** The kit's 1 by 1 via_stack from Metal1 to Metal3
+leaves a Metal2 pad under 0.144 um². The script draws its own Via1, a 0.6 by
+0.3 um Metal2 pad and Via2 there.
+
+**M3.c1 and V2.c1 at the ends of risers.** Via arrays at the ends of risers and
+tracks lacked the end enclosure. Risers now run 0.5 um and tracks 0.6 um past
+their last via.
+
+**vdd and vss open in LVS.** The rail risers had no Via2 at the rails, so the
+supplies, and the n-well and substrate with them, were open. Via2s were added at
+each rail.
+
+**The compensation slip went from caught to uncaught and back.** Returning Cc_n
+to gn met every row on the circuit of commit 5584195 (worst 56.8 deg and 12.8 dB
+at ss_1p08V_0C, 30 pF), and missed phase_margin on the next (47.1 deg there),
+after the output and class-AB devices were split into smaller fingers and the
+wire loads were left to the extraction. The catch hangs on one corner, so it is
+rerun on the extracted core whenever the core changes.
+
+**A crossings report named the wrong circuit.** The first ``make crossings`` run
+simulated one commit while the next was made, and its report named the checkout
+at the time it was written. crossings/report.py now reads the run's own netlist
+copies and checks them against the commit that last changed spice/, and the run
+was repeated.

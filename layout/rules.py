@@ -211,7 +211,10 @@ def main(argv=None):
     parser.add_argument("gds", nargs="?", default=GDS)
     parser.add_argument("--cell", help="cell to measure, default the only top cell")
     parser.add_argument("--only", choices=["lu_b", "wide_space"], help="run one check")
+    parser.add_argument("--lu-b-max", type=float, help="fail above this tie distance (um)")
+    parser.add_argument("--margin-min", type=float, help="fail below this spacing margin (um)")
     args = parser.parse_args(argv)
+    broken = []
 
     try:
         layout, cell = load(args.gds, args.cell)
@@ -221,9 +224,14 @@ def main(argv=None):
             print(f"lu_b_max_um = {distance:.3f}")
             print(f"LU.b worst N+ active point at {point_text(layout, worst)} um lies "
                   f"{distance:.3f} um from the nearest substrate tie (limit {LU_B:g})")
+            if args.lu_b_max is not None and distance > args.lu_b_max:
+                broken.append(f"lu_b_max_um {distance:.3f} above {args.lu_b_max:g}")
 
         if args.only in (None, "wide_space"):
             worst = wide_space(layout, cell)
+            margin = MARGIN_CAP if worst is None else worst[0]
+            if args.margin_min is not None and margin < args.margin_min:
+                broken.append(f"wide_space_margin_um {margin:.3f} below {args.margin_min:g}")
             if worst is None:
                 print(f"wide_space_margin_um = {MARGIN_CAP:.3f}")
                 print(f"wide-line spacing measured no pair within {MARGIN_CAP:g} um of its rule, "
@@ -236,7 +244,10 @@ def main(argv=None):
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
-    return 0
+
+    for text in broken:
+        print(f"rules.py: {text}", file=sys.stderr)
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -252,7 +252,7 @@ def test_loop_fails_on_mismatched_frequencies(folder):
 BIAS_LEVELS = [(0, 0.6), (0, 0.3), (1.08, 0.75), (0, 0.6), (1.08, 0.5), (1.08, 0.7), (0, 0.35)]
 
 
-def write_wake(folder, slowest):
+def write_wake(folder, slowest, rename=lambda node: node):
     # Enable ramps from 5 us to 6 us, so it crosses VDD/2 = 0.54 V at 5.5 us.
     t = np.linspace(0, 45e-6, 4501)
     after = np.clip(t - 5.5e-6, 0, None)
@@ -260,7 +260,7 @@ def write_wake(folder, slowest):
                "v(en)": np.interp(t, [0, 5e-6, 6e-6], [0, 0, 1.08])}
     taus = [3.5e-6 if k == slowest else 1e-6 + 0.3e-6 * k for k in range(len(BIAS_LEVELS))]
     for node, (start, final), tau in zip(benches.BIAS_NODES, BIAS_LEVELS, taus):
-        columns[node] = final + (start - final) * np.exp(-after / tau)
+        columns[rename(node)] = final + (start - final) * np.exp(-after / tau)
     write(folder / "wake.txt", columns)
     start, final = BIAS_LEVELS[slowest]
     # the last sample is still a little short of the final value
@@ -274,6 +274,22 @@ def test_wake(folder, monkeypatch, slowest):
     got = benches.wake(folder)
     assert got["wake_us"] == pytest.approx(2 * np.log(100), rel=1e-6)
     assert got["bias_us"] == pytest.approx(bias * 1e6, rel=1e-6)
+
+
+def test_wake_on_the_extracted_core(folder, monkeypatch):
+    # the extraction is flat, so a net inside a block is written with an underscore
+    bias = write_wake(folder, 5, benches.flat_name)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert benches.flat_name("v(xdut.xclassab.vabp)") == "v(xdut.xclassab_vabp)"
+    assert benches.flat_name("v(xdut.vbn)") == "v(xdut.vbn)"
+    assert benches.wake(folder)["bias_us"] == pytest.approx(bias * 1e6, rel=1e-6)
+
+
+def test_wake_without_a_bias_node_fails(folder, monkeypatch):
+    write_wake(folder, 0, lambda node: node.replace("vabn", "vabx"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.xclassab.vabn\\)"):
+        benches.wake(folder)
 
 
 def test_wake_needs_the_corner_vdd(folder):

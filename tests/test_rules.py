@@ -201,6 +201,17 @@ def test_bench_command():
     assert figures == {"lu_b_max_um": "19.000", "wide_space_margin_um": "0.010"}
 
 
+@pytest.mark.parametrize("far, space, status", [(19, 0.23, 0), (21, 0.23, 1), (19, 0.21, 1)])
+def test_limits(far, space, status):
+    def draw(cell):
+        nplus_and_tie(cell, far - 0.5)
+        two_lines(METALS["Metal1"], 0.5, space, 2)(cell)
+
+    result = run_script(write(f"limits_{far}_{int(space * 100)}", draw), "--lu-b-max", 20, "--margin-min", 0)
+    assert result.returncode == status
+    assert ("rules.py:" in result.stderr) == bool(status)
+
+
 def test_missing_gds():
     result = run_script(CASES / "rules_absent.gds")
     assert result.returncode != 0

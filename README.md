@@ -58,7 +58,11 @@ listed in signoff/pending with their reasons.
 | Command | What it does |
 |---|---|
 | `make` | runs the follower testbench at tt and prints its figures |
-| `make check` | runs pytest, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
+| `make check` | runs pytest, draws the core, measures its LU.b and wide-line spacing, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
+| `make gds` | draws the core into build/gds/bomac.gds (layout/bomac.py) |
+| `make rules` | our own LU.b and wide-line spacing measurements on the drawn core (layout/rules.py) |
+| `make layout-plot` | writes doc/layout.png from the drawn core |
+| `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI) |
 | `make gmid` | sweeps the kit's MOS models into build/gmid/ and writes doc/gmid.png |
 | `python3 sizing/operating_point.py` | writes doc/operating_point.rst from a tt operating point |
 
@@ -67,10 +71,11 @@ listed in signoff/pending with their reasons.
 ## Tools
 
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `PDK_ROOT`.
-- Python 3.11 with numpy 2 and pytest; .ci/run installs them into build/venv.
-  matplotlib is needed only for the plot of `make gmid`.
-- `signoff`, the project's sign-off command. Only a run whose last line is
-  SIGNOFF PASS is signed off.
+- Python 3.11 with numpy 2, pytest, matplotlib, gdstk and klayout; `make` and
+  `make check` install them into build/venv from requirements.txt.
+- `signoff`, the project's sign-off command, which runs the kit's KLayout DRC
+  deck, Magic and netgen for LVS and extraction, and ngspice on the extracted
+  core. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The IP has no logic. The enable is a static level inverted by two transistor
 inverters, so there is no RTL, logic testbench or digital flow.
@@ -95,8 +100,11 @@ inverters, so there is no RTL, logic testbench or digital flow.
 | bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`) |
 | tests/ | pytest for bomac_meas; test inputs in tests/cases/ |
 | sizing/ | gm/ID sweep (gmid.py) and the operating-point table (operating_point.py) |
-| signoff/ | bomac.toml, the locked limits and the pending list |
-| doc/ | design review, design failures, operating point, gm/ID plot |
+| layout/ | bomac.py draws the core from the kit's PCells, rules.py measures LU.b and the wide-line spacing, plot.py plots it |
+| signoff/ | bomac.toml (every row on the extracted core), bomac_core.toml (DRC, LVS, extraction, UGB), the locked limits and the pending list |
+| crossings/ | the configuration and report script of `make crossings` |
+| tests/faults/ | the planted faults, each a patch applied to a copy of the tree |
+| doc/ | floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |
 
 At tt every signal-path device is in saturation with its Vds at least 58 mV above
 the model's Vdsat, the fold nodes sit at 0.19 and 0.21 V, and gm_c / gm1 is 3.19

@@ -248,11 +248,24 @@ QUIET = {"gp", "gn"}
 NOISY = {"out", "en", "en_i", "enb_i"}
 QUIET_SPACE = 1.0
 
+# the fold and input nodes keep this much space from every other track and riser
+SPACED = {"fn1", "fn2", "gp", "gn", "inn", "inp"}
+SPACED_SPACE = 1.0
+
+
+def spacing(net, other, default):
+    if {net, other} & QUIET and {net, other} & NOISY:
+        return QUIET_SPACE
+    if other is not None and {net, other} & SPACED:
+        return SPACED_SPACE
+    return default
+
 
 class Row:
-    def __init__(self, name, units, pmos, order_gates=(), order_drains=(), right=False):
+    def __init__(self, name, units, pmos, order_gates=(), order_drains=(), right=False, down=()):
         self.name = name
         self.right = right
+        self.down = set(down)
         self.units = units
         self.pmos = pmos
         self.order_gates = list(order_gates)
@@ -280,7 +293,8 @@ class Row:
         pins = []
         for unit in self.devices:
             for (x0, y0, x1, y1), net in zip(unit.template.stripes, unit.stripes):
-                pins.append((snap(unit.x + (x0 + x1) / 2), y1, net))
+                if net not in self.down:
+                    pins.append((snap(unit.x + (x0 + x1) / 2), y1, net))
         return pins
 
     def gate_pins(self):
@@ -288,6 +302,15 @@ class Row:
         for unit in self.devices:
             for (x0, y0, x1, y1), net in zip(unit.template.gates, unit.gates):
                 pins.append((snap(unit.x + (x0 + x1) / 2), y0, x1 - x0, net))
+        return pins
+
+    def source_pins(self):
+        """Stripes of the nets in down, which leave the row downward into the gate channel."""
+        pins = []
+        for unit in self.devices:
+            for (x0, y0, x1, y1), net in zip(unit.template.stripes, unit.stripes):
+                if net in self.down:
+                    pins.append((snap(unit.x + (x0 + x1) / 2), y0, net))
         return pins
 
 
@@ -308,7 +331,7 @@ class Channel:
         last = None
         for net in nets:
             width = WIDE.get(net, TRACK)
-            space = QUIET_SPACE if {net, last} & QUIET and {net, last} & NOISY else TRACK_SPACE
+            space = spacing(net, last, TRACK_SPACE)
             position += (previous + width) / 2 + (space if offsets else 0)
             last = net
             offsets[net] = position
@@ -339,6 +362,12 @@ def draw_drains(cell, row, channel):
         for index, ((x0, y0, x1, y1), net) in enumerate(zip(unit.template.stripes, unit.stripes)):
             x = snap(unit.x + (x0 + x1) / 2)
             bottom, top = row.y + y0, row.y + y1
+            if net in row.down:
+                y_track = row.gate_channel.y[net]
+                rect(cell, "Metal1", x - STUB / 2, bottom + 0.1, x + STUB / 2, y_track)
+                box(cell, "Metal1", x, y_track, *PAD)
+                box(cell, "Via1", x, y_track, 0.19, 0.19)
+                continue
             y_track = channel.y[net]
             if unit.name in OUTPUT_PAIR and net == "out":
                 # out strapped on Metal2 straight into the first track
@@ -481,8 +510,8 @@ def floorplan(library):
                                       n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"])] + sinks("1221") + [ndummy()],
         [ndummy()] + sinks("2112") + [n("MN_bpc", 1, 10, ["vss", "bpc_d"], ["vbn"])] + sinks("2112") + [ndummy()],
     ]
-    # vss runs between the fn1 and fn2 tracks, which would otherwise couple along the whole row
-    rows = [Row(f"array{index + 1}", units, False, order_drains=["fn1", "vss", "fn2"])
+    # sources go down to the gate channel's vss, so no vss track runs beside fn1 or fn2
+    rows = [Row(f"array{index + 1}", units, False, order_drains=["fn1"], down=["vss"])
             for index, units in enumerate(array)]
 
     # NMOS of the enable, bias, fold and output blocks
@@ -601,7 +630,7 @@ def stack_rows(cell, library, rows):
     y = RAIL + 0.8
     strips = []
     for row in rows:
-        row.gate_channel = Channel(row.gate_pins(), False, row.order_gates)
+        row.gate_channel = Channel(row.gate_pins() + row.source_pins(), False, row.order_gates)
         row.drain_channel = Channel(row.drain_pins(), True, row.order_drains)
         if not row.pmos:
             strips.append(y)
@@ -705,7 +734,7 @@ def main(output=GDS, block=None):
 
     def free(x, low, high, width, net):
         for other_x, other_low, other_high, other_width, other in risers:
-            space = QUIET_SPACE if {net, other} & QUIET and {net, other} & NOISY else 0.3
+            space = spacing(net, other, 0.3)
             if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 0.5 and high > other_low - 0.5:
                 return False
         return AREA_LEFT < x < right

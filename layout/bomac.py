@@ -251,9 +251,13 @@ QUIET_SPACE = 1.0
 # the fold and input nodes keep this much space from every other track and riser
 SPACED = {"fn1", "fn2", "gp", "gn", "inn", "inp"}
 SPACED_SPACE = 1.0
+PAIRS = [{"fn1", "fn2"}, {"inn", "inp"}]
+PAIR_SPACE = 2.0
 
 
 def spacing(net, other, default):
+    if {net, other} in PAIRS:
+        return PAIR_SPACE
     if {net, other} & QUIET and {net, other} & NOISY:
         return QUIET_SPACE
     if other is not None and {net, other} & SPACED:
@@ -587,7 +591,9 @@ def floorplan(library):
     pair = [p(fingers[side][0], 5, 0.8, ["tail", fingers[side][1]], [fingers[side][2]])
             for side in "ABBAABBABAABBAAB"]
     pair = pair[:8] + [tap()] + pair[8:]
-    rows.append(Row("bias", [tap()] + bias + [None] + [pdummy(5, 0.8)] + pair + [pdummy(5, 0.8), tap()], True))
+    # inp lies between inn and vbp, since out drives inn in the loop
+    rows.append(Row("bias", [tap()] + bias + [None] + [pdummy(5, 0.8)] + pair + [pdummy(5, 0.8), tap()], True,
+                    order_gates=["vbp", "vdd", "inp", "inn"]))
 
     # top mirror, two rows of six 7 um by 6 um fingers
     def mirror(pattern):

@@ -1,5 +1,6 @@
 """BOMAC core layout, written to build/gds/bomac.gds by gdstk from the kit's PCells."""
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -162,6 +163,8 @@ def tie_ring(cell, x, y, width, height, ring=0.5):
 class Template:
     """A PCell variant with its source/drain stripes and gate fingers, left to right."""
 
+    pads = False
+
     def __init__(self, cell):
         self.cell = cell
         metal = set()
@@ -215,6 +218,39 @@ def mos(library, name, kind, width, length, stripes, gates):
     return Unit(name, template, stripes, gates)
 
 
+def standing_nmos(library, name, width, length, stripes, gates):
+    """One NMOS finger turned upright: source stripe at the bottom, drain at the top.
+
+    The gate is contacted on a poly pad at the finger's left, so its channel length
+    runs across the row and a row of long fingers stays short.
+    """
+    template = _templates.get(("standing", width, length))
+    if template is None:
+        device = kit_cell(library, "nmos", w=f"{width}u", l=f"{length}u", ng=1)
+        flat = Template(device)
+        cell = library.new_cell(f"{device.name}_standing")
+        # (x, y) turns to (top - y, x), with top the finger's width
+        top = flat.top
+        cell.add(gdstk.Reference(device, (top, 0), rotation=math.pi / 2))
+        template = Template(device)
+        template.cell = cell
+        template.stripes = sorted(tuple(snap(v) for v in (top - y1, x0, top - y0, x1))
+                                  for x0, y0, x1, y1 in flat.stripes)
+        gate_left, gate_bottom = snap(top - flat.gates[0][3]), flat.gates[0][0]
+
+        pad_right = gate_left - 0.2
+        pad_left = pad_right - GATE_PAD
+        rect(cell, "GatPoly", pad_left, gate_bottom, gate_left + 0.05, gate_bottom + GATE_PAD)
+        box(cell, "Cont", pad_left + GATE_PAD / 2, gate_bottom + GATE_PAD / 2, 0.16, 0.16)
+        rect(cell, "Metal1", pad_left, gate_bottom - 0.005, pad_right, gate_bottom + GATE_PAD + 0.005)
+        template.gates = [(pad_left, gate_bottom, pad_right, gate_bottom + GATE_PAD)]
+        template.pads = True
+        template.left, template.right = pad_left, snap(top - flat.gates[0][1])
+        template.bottom, template.top = 0.0, flat.right
+        _templates[("standing", width, length)] = template
+    return Unit(name, template, stripes, gates)
+
+
 def well_tap(library, name):
     """n-well tie drawn here: the ntap1 PCell's nBuLay fails NBL.a in a row."""
     template = _templates.get("ntap")
@@ -254,8 +290,14 @@ SPACED_SPACE = 1.0
 PAIRS = [{"fn1", "fn2"}, {"inn", "inp"}]
 PAIR_SPACE = 2.0
 
+# a fold node coupling into the NMOS cascodes' gate costs more gain margin than any other pair
+FAR = [{"fn1", "vbnc"}, {"fn2", "vbnc"}]
+FAR_SPACE = 3.0
+
 
 def spacing(net, other, default):
+    if {net, other} in FAR:
+        return FAR_SPACE
     if {net, other} in PAIRS:
         return PAIR_SPACE
     if {net, other} & QUIET and {net, other} & NOISY:
@@ -266,8 +308,9 @@ def spacing(net, other, default):
 
 
 class Row:
-    def __init__(self, name, units, pmos, order_gates=(), order_drains=(), right=False, down=()):
+    def __init__(self, name, units, pmos, order_gates=(), order_drains=(), right=False, down=(), gap=UNIT_GAP):
         self.name = name
+        self.gap = gap
         self.right = right
         self.down = set(down)
         self.units = units
@@ -279,11 +322,11 @@ class Row:
     def place_x(self, x):
         for unit in self.units:
             if unit is None:
-                x += GROUP_GAP - UNIT_GAP
+                x += GROUP_GAP - self.gap
                 continue
             unit.x = snap(x - unit.template.left)
-            x += unit.width + (0.6 if unit.name == "ntap" else UNIT_GAP)
-        return x - UNIT_GAP
+            x += unit.width + (0.6 if unit.name == "ntap" else self.gap)
+        return x - self.gap
 
     @property
     def devices(self):
@@ -305,7 +348,7 @@ class Row:
         pins = []
         for unit in self.devices:
             for (x0, y0, x1, y1), net in zip(unit.template.gates, unit.gates):
-                pins.append((snap(unit.x + (x0 + x1) / 2), y0, x1 - x0, net))
+                pins.append((snap(unit.x + (x0 + x1) / 2), y0, x1 - x0, unit.template.pads, net))
         return pins
 
     def source_pins(self):
@@ -395,7 +438,13 @@ def draw_drains(cell, row, channel):
 
 
 def draw_gates(cell, row, channel):
-    for x, bottom, length, net in row.gate_pins():
+    for x, bottom, length, padded, net in row.gate_pins():
+        y_track = channel.y[net]
+        if padded:
+            rect(cell, "Metal1", x - STUB / 2, row.y + bottom + GATE_PAD / 2, x + STUB / 2, y_track)
+            box(cell, "Metal1", x, y_track, *PAD)
+            box(cell, "Via1", x, y_track, 0.19, 0.19)
+            continue
         y_end = row.y + bottom
         pad_top = y_end - 0.12
         pad_width = max(length, GATE_PAD)
@@ -403,7 +452,6 @@ def draw_gates(cell, row, channel):
         rect(cell, "GatPoly", x - pad_width / 2, pad_top, x + pad_width / 2, pad_top - GATE_PAD)
         box(cell, "Cont", x, pad_top - GATE_PAD / 2, 0.16, 0.16)
         rect(cell, "Metal1", x - GATE_PAD / 2, pad_top, x + GATE_PAD / 2, pad_top - GATE_PAD - 0.01)
-        y_track = channel.y[net]
         rect(cell, "Metal1", x - STUB / 2, pad_top - GATE_PAD / 2, x + STUB / 2, y_track)
         box(cell, "Metal1", x, y_track, *PAD)
         box(cell, "Via1", x, y_track, 0.19, 0.19)
@@ -497,26 +545,25 @@ def floorplan(library):
     def tap():
         return well_tap(library, "ntap")
 
-    # NMOS array, 1 um by 10 um fingers
-    def sink(side):
-        return n(f"MN_sink{side}", 1, 10, ["vss", f"fn{side}"], ["vbn"])
+    # NMOS array, 1 um by 10 um fingers standing upright
+    def finger(name, drain):
+        return standing_nmos(library, name, 1, 10, ["vss", drain], ["vss" if name == "dummy" else "vbn"])
 
     def sinks(pattern):
-        return [sink(int(side)) for side in pattern]
+        return [finger(f"MN_sink{side}", f"fn{side}") for side in pattern]
 
-    def ndummy():
-        return n("dummy", 1, 10, ["vss", "vss"], ["vss"])
-
-    array = [
-        [ndummy()] + sinks("1221") + [n("MN_ref", 1, 10, ["vss", "vbn"], ["vbn"])] + sinks("1221") + [ndummy()],
-        [ndummy()] + sinks("2112") + [n("MN_ref_mir", 1, 10, ["vss", "ref_m"], ["vbn"])] + sinks("2112") + [ndummy()],
-        [ndummy()] + sinks("1221") + [n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"]),
-                                      n("MN_pstack", 1, 10, ["vss", "pstack_d"], ["vbn"])] + sinks("1221") + [ndummy()],
-        [ndummy()] + sinks("2112") + [n("MN_bpc", 1, 10, ["vss", "bpc_d"], ["vbn"])] + sinks("2112") + [ndummy()],
+    groups = [
+        [finger("MN_ref", "vbn")],
+        [finger("MN_ref_mir", "ref_m")],
+        [finger("MN_pstack", "pstack_d"), finger("MN_pstack", "pstack_d")],
+        [finger("MN_bpc", "bpc_d")],
     ]
+    array = []
+    for index, middle in enumerate(groups):
+        outer, inner = ("1221", "1221") if index % 2 == 0 else ("2112", "2112")
+        array += [finger("dummy", "vss")] + sinks(outer) + middle + sinks(inner) + [finger("dummy", "vss")]
     # sources go down to the gate channel's vss, so no vss track runs beside fn1 or fn2
-    rows = [Row(f"array{index + 1}", units, False, order_drains=["fn1"], down=["vss"])
-            for index, units in enumerate(array)]
+    rows = [Row("array", array, False, order_drains=["fn1"], down=["vss"], gap=0.35)]
 
     # NMOS of the enable, bias, fold and output blocks
     rows.append(Row("nmos", [

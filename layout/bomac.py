@@ -293,11 +293,12 @@ PAIR_SPACE = 2.0
 # a fold node coupling into the NMOS cascodes' gate costs more gain margin than any other pair
 FAR = [{"fn1", "vbnc"}, {"fn2", "vbnc"}]
 FAR_SPACE = 3.0
+FAR_RISER_SPACE = 8.0
 
 
-def spacing(net, other, default):
+def spacing(net, other, default, riser=False):
     if {net, other} in FAR:
-        return FAR_SPACE
+        return FAR_RISER_SPACE if riser else FAR_SPACE
     if {net, other} in PAIRS:
         return PAIR_SPACE
     if {net, other} & QUIET and {net, other} & NOISY:
@@ -787,7 +788,7 @@ def main(output=GDS, block=None):
 
     def free(x, low, high, width, net):
         for other_x, other_low, other_high, other_width, other in risers:
-            space = spacing(net, other, 0.3)
+            space = spacing(net, other, 0.3, riser=True)
             if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 0.5 and high > other_low - 0.5:
                 return False
         return AREA_LEFT < x < right

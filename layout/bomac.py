@@ -594,7 +594,7 @@ def floorplan(library):
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
         n("MN_d1", 2.08, 0.13, ["vss", "nstack"], ["nstack"]),
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
-    ], False, order_drains=["out"], right=True))
+    ], False, order_gates=["gn"], order_drains=["out", "gp", "gn", "fn1", "fn2"], right=True))
 
     # PMOS of the enable, bias, fold and output blocks
     rows.append(Row("pmos", [
@@ -621,7 +621,7 @@ def floorplan(library):
         p("MP_d1", 2, 0.5, ["vdd", "pstack"], ["pstack"]),
         p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
         tap(),
-    ], True, order_drains=["out"], right=True))
+    ], True, order_gates=["gp"], order_drains=["out", "gp", "gn"], right=True))
 
     # PMOS bias array, 0.5 um by 2 um fingers, and the input pair
     def unit(name, drain):

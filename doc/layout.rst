@@ -4,9 +4,9 @@ BOMAC core layout
 The core is drawn by ``layout/bomac.py`` into ``build/gds/bomac.gds`` (``make
 gds``). Every transistor is a PCell of the kit, with one instance for each
 finger of the matched arrays, and the script places and wires them for this
-core alone. The drawn
-macro is 208.3 um by 131.3 um. The area that counts is ``bomac.area_um2`` from
-the LVS check, 27,345 um² in the run listed under Results.
+core alone. The drawn macro is 178.6 um by 131.3 um. The area that counts is
+``bomac.area_um2`` from the LVS check, 23,448 um² in the run listed under
+Results.
 
 Floorplan
 ---------
@@ -21,8 +21,8 @@ along the top edge, each a 3 um Metal2 rail across the whole macro::
     │ PMOS bias array            input pair           │   (ring)     │
     │                PMOS row: enable, bias, fold, class-AB, output  │
     │                NMOS row: enable, bias, fold, class-AB, output ──┼── out
-    │ NMOS array, row 4                               │    Cc_n      │
-    │ NMOS array, rows 3, 2 and 1                     │   (ring)     │
+    │                                                 │    Cc_n      │
+    │ NMOS array, one row of upright fingers          │   (ring)     │
      vss ─────────────────────────────────────────────────────────────
 
 The NMOS array, the PMOS bias array and the input pair start at the left edge.
@@ -53,9 +53,9 @@ would couple about 12 fF into a cascode source.
    * - Row
      - Devices, left to right
      - Well
-   * - NMOS array (four rows)
-     - MN_sink1 and MN_sink2 (16 fingers each), MN_ref, MN_ref_mir, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers, a dummy at each end of every row
-     - substrate, a ptap strip under each row
+   * - NMOS array (one row)
+     - MN_sink1 and MN_sink2 (16 fingers each), MN_ref, MN_ref_mir, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers standing upright, in four groups with a dummy at each end of every group
+     - substrate, a ptap strip under the row
    * - NMOS row
      - MN_inv1, MN_inv2; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_bnc_foot, MN_bnc, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_gn_clamp, MN_out with MN_d1
      - substrate, a ptap strip under the row
@@ -82,19 +82,31 @@ Wiring
 Each row has a gate channel below it and a drain channel above it. Every gate
 finger is brought out below the diffusion to its own poly contact, and every
 source or drain stripe of the PCell continues upward on Metal1. Both end on a
-horizontal Metal2 track in their channel, one track for each net. A net's
-tracks in different channels are joined by a vertical Metal3 riser, which is
-placed near the middle of the net's pins. vss and vdd have 1 um risers at both
-ends of the transistor area, from their rail to the last track that needs them.
-fp2 and fn2 leave their risers on Metal4 towards the capacitors, and out on
-Metal5.
+horizontal Metal2 track in their channel, one track for each net. The NMOS
+array is the exception. Its fingers are the 1 um by 10 um PCell turned by 90
+degrees, so the source stripe is at the bottom, the drain stripe at the top and
+the 10 um channel length runs up the row. Each gate is contacted on a poly pad
+at the finger's left, and the gate and source both go down to the gate channel,
+where vbn and vss run. The drain channel above holds fn1, fn2 and the
+reference drains only.
 
-Tracks are ordered so that the fold nodes do not run side by side for the
-length of a row. In the NMOS array the vss track lies between fn1 and fn2, and
-in the mirror rows the vdd track lies between fp1 and fp2. In ``signoff extract
-signoff/bomac_core.toml`` runs before and after that order (2026-12-25), the
-coupling from fn2 to fn1 fell from 52 fF to 8 fF, and from fp2 to fp1 from
-10 fF to 3 fF.
+A net's tracks in different channels are joined by a vertical Metal3 riser,
+which is placed near the middle of the net's pins. vss and vdd have 1 um
+risers at both ends of the transistor area, from their rail to the last track
+that needs them. fp2 and fn2 leave their risers on Metal4 towards the
+capacitors, and out on Metal5.
+
+Spacing, not shielding, keeps the sensitive nets apart. In every channel and
+between risers, the tracks of fn1, fn2, gp, gn, inn and inp keep 1 um from any
+other net. fn1 and fn2 keep 2 um from each other, and so do inn and inp. inp's
+track lies between inn and vbp in the input pair's gate channel, because out
+drives inn in the loop. fn1 and fn2 keep 3 um from vbnc in a channel, and their
+risers keep 8 um from vbnc's riser. vbnc is the gate of both NMOS cascodes, and
+a femtofarad from fn1 into it costs more gain margin than any other coupling
+in the core (see Sensitive nets). In the NMOS and PMOS rows, gp and gn take
+the drain tracks nearest the row after out, followed in the NMOS row by fn1 and
+fn2, and gn and gp take the first gate tracks, so that their Metal1 stubs are
+short. In the mirror rows the vdd track still lies between fp1 and fp2.
 
 Matching
 --------
@@ -113,12 +125,15 @@ Input pair
 
 NMOS array
     The sinks set the fold current from vbn, so they are interleaved with the
-    fingers that make vbn and mirror it. Each of the four rows holds four
-    fingers of MN_sink1 and four of MN_sink2 as ``1 2 2 1`` on both sides of its
-    reference fingers (``2 1 1 2`` in the second and fourth rows): MN_ref in the
-    first row, MN_ref_mir in the second, the two fingers of MN_pstack in the
-    third and MN_bpc in the fourth. Every finger is 1 um by 10 um, so the ratio
-    of 16 is a count of identical units.
+    fingers that make vbn and mirror it. The row holds four groups side by
+    side, and each group holds four fingers of MN_sink1 and four of MN_sink2 as
+    ``1 2 2 1`` on both sides of its reference fingers (``2 1 1 2`` in the
+    second and fourth groups): MN_ref in the first group, MN_ref_mir in the
+    second, the two fingers of MN_pstack in the third and MN_bpc in the fourth.
+    Each group has a dummy at both ends. Every finger is 1 um by 10 um, all in
+    the same orientation at a pitch of 2.21 um, so the ratio of 16 is a count
+    of identical units and the centroids of MN_sink1 and MN_sink2 coincide in
+    every group.
 
 Top mirror
     MP_mir1 and MP_mir2 sit in two rows of six, ``1 2 2 1 1 2`` over
@@ -169,33 +184,45 @@ capacitor.
 Sensitive nets
 --------------
 
-gp and gn are the high-impedance gates of the output pair, and fp2 and fn2 are
-where the compensation returns. The gate nodes are the ones that cost margin:
-on the schematic, 60 fF on each lowers the gain margin at tt with 5 pF from 18.3
-to 12.2 dB, while 110 fF on fn2 changes nothing. Each of gp and gn therefore has
-a budget of 30 fF of wiring and coupling. Their tracks stay in the channels of
-the NMOS and PMOS rows at the output end. Within a channel a gp or gn track
-keeps 1 um from a track of out, en, en_i or enb_i, and a gp or gn riser keeps
-1 um from their risers. No shield wire is run beside
-them, because a shield adds its own capacitance to the node.
+gp and gn are the high-impedance gates of the output pair, fp2 and fn2 are
+where the compensation returns, and fn1 is the fold node on the mirror's side.
+The gain margin that suffers is the one in the sink state at 5 pF, where a
+resonance near 40 MHz brings the loop gain up towards 0 dB. We found the nets
+that feed it by rerunning that loop deck (tt, 5 pF) of an intermediate layout,
+from ``signoff sim signoff/bomac.toml loop --corner tt -j 3 --out
+build/helper-l2/loop3`` on 2026-12-25, with one extracted capacitor removed at a
+time. Its gain margin was 15.0 dB. The coupling from fn1 to vbnc was worth
+3.5 dB for 2.9 fF, and the whole of fn1's wiring 5.6 dB for 28 fF. gp and gn
+together were worth about 1 dB, inn 0.7 dB and fn2 very little. Some
+capacitance helps: removing the coupling from vabn to vbnc or to nab, or from
+vabp to gn, lowers the margin. No shield wire is run beside the sensitive
+nets, because a shield adds its own capacitance to the node.
 
-The capacitance of each net in Magic's extraction (the sum of every
-capacitor on the net in the run's ``netlists/bomac.spice``, see Results) against
-the wire load that the schematic assumed:
+The capacitance of each net in Magic's extraction (the sum of every capacitor
+on the net in ``build/extracted/bomac.spice`` from ``signoff extract
+signoff/bomac_core.toml``, the netlist of ``build/helper-l2/loop6``) against the
+wire load that the schematic assumed:
 
 =====  ==============  =============  ==============================================
 Net    Extracted (fF)  Assumed (fF)   Largest parts
 =====  ==============  =============  ==============================================
-gp     23.9            15             vss 5.9, nab 4.7, gn 3.1, vdd 2.9
-gn     17.9            15             vss 6.1, gp 3.1, vabp 1.9, vabn 1.6
-fp2    41.3            10             vdd 16.0, vss 12.7, d1 4.7, out 3.8
-fn2    122.9           10             vss 81.9, fn1 7.5, vbn 5.8, pstack_d 4.7
-out    83.3            40             vss 69.6, fn2 3.8, fp2 3.8, vdd 3.7
+gp     13.8            15             vss 3.5, vdd 3.1, gn 2.9, nab 1.1
+gn     11.8            15             vss 4.7, gp 2.9, nab 0.8, vabn 0.7
+fp2    42.1            10             vdd 16.3, vss 13.1, d1 4.7, out 3.8
+fn2    51.2            10             vss 25.3, fn1 5.6, out 4.0, tail 3.6
+fn1    27.6            none           vss 11.1, fn2 5.6, tail 3.7, vbn 1.9
+out    83.4            40             vss 69.5, fn2 4.0, fp2 3.8, vdd 3.0
 =====  ==============  =============  ==============================================
 
-gp and gn are within their budget. fn2 is long because the sinks of MN_sink2
-are spread over the four rows of the NMOS array, and out because its Metal5 bar
-runs from the output devices to the capacitors.
+fn1 couples 0.6 fF into vbnc and fn2 0.5 fF. inn carries 18.7 fF, of which
+2.8 fF goes to inp and 0.4 fF to vbp. fn2 is longer than fn1 because its riser
+also reaches Cc_n, and out because its Metal5 bar runs from the output devices
+to the capacitors.
+
+vbnc is a quiet bias node held only by MN_bnc, so whatever couples into it
+moves both cascode gates. In the same deck, 20 fF from vbnc to vss added 1.0 dB
+of gain margin and 100 fF added 2.7 dB. The layout adds no capacitor that the
+schematic does not have, so any decoupling of vbnc belongs in the schematic.
 
 Widths
 ------
@@ -224,22 +251,31 @@ the drawn GDS.
 Results
 -------
 
-From ``signoff run signoff/bomac_core.toml -j 2 --out build/helper-l/core`` on
+From ``signoff run signoff/bomac_core.toml -j 2 --out build/helper-l2/core`` on
 2026-12-25, except the two rules rows, which are from ``python3
-layout/rules.py build/gds/bomac.gds`` on the same GDS:
+layout/rules.py build/gds/bomac.gds`` on the same GDS, and the gain margin,
+which is from ``signoff sim signoff/bomac.toml loop -j 3 --out
+build/helper-l2/loop6all`` on the same extraction:
 
 =============================  ===================================================
 Check                          Result
 =============================  ===================================================
 DRC (kit's KLayout deck)       no errors
 LVS (Magic and netgen)         match
-bomac.area_um2                 27,345
-ugb, 20 pF, extracted core     288.2 kHz tt, 282.2 kHz ss_1p08V_0C,
-                               227.2 kHz ss_1p08V_70C, 279.2 kHz ff_1p32V_70C
-lu_b_max_um                    7.79 (at most 20)
+bomac.area_um2                 23,448
+ugb, 20 pF, extracted core     289.4 kHz tt, 283.4 kHz ss_1p08V_0C,
+                               228.1 kHz ss_1p08V_70C, 280.4 kHz ff_1p32V_70C
+gain margin, extracted core    18.7 dB worst (tt, 5 pF, sink state), against
+                               10.7 dB before the wiring changes
+                               (``build/helper-l2/loop0``)
+lu_b_max_um                    9.41 (at most 20)
 wide_space_margin_um           0.06 (at least 0), Metal2 tracks 0.30 um apart
                                beside a 0.6 um track, against 0.24 um (Mn.e)
 =============================  ===================================================
+
+At ff_1p32V_0C the gain margin of the extracted core is 16.2 dB (``signoff sim
+crossings/bomac_crossings.toml loop --corner ff_1p32V_0C -j 3 --out
+build/helper-l2/ff0``).
 
 The rules rows are not judged by the sign-off run: signoff refuses a command
 bench that never reads ``$SIGNOFF_NETLIST``, and ``layout/rules.py`` reads the

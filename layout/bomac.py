@@ -221,8 +221,8 @@ def mos(library, name, kind, width, length, stripes, gates):
 def standing_nmos(library, name, width, length, stripes, gates):
     """One NMOS finger turned upright: source stripe at the bottom, drain at the top.
 
-    The gate is contacted on a poly pad at the finger's left, so its channel length
-    runs across the row and a row of long fingers stays short.
+    A long channel then runs up the row instead of along it. The gate is contacted
+    on a poly pad at the finger's left.
     """
     template = _templates.get(("standing", width, length))
     if template is None:
@@ -561,8 +561,8 @@ def floorplan(library):
     ]
     array = []
     for index, middle in enumerate(groups):
-        outer, inner = ("1221", "1221") if index % 2 == 0 else ("2112", "2112")
-        array += [finger("dummy", "vss")] + sinks(outer) + middle + sinks(inner) + [finger("dummy", "vss")]
+        pattern = "1221" if index % 2 == 0 else "2112"
+        array += [finger("dummy", "vss")] + sinks(pattern) + middle + sinks(pattern) + [finger("dummy", "vss")]
     # sources go down to the gate channel's vss, so no vss track runs beside fn1 or fn2
     rows = [Row("array", array, False, order_drains=["fn1"], down=["vss"], gap=0.35)]
 

@@ -786,16 +786,46 @@ def main(output=GDS, block=None):
         for x in xs:
             riser(net, x, EDGE_RISER)
 
+    def track_span(net, channel, x=None):
+        low, high = channel.spans()[net]
+        for end in reach.get((id(channel), net), []) + ([x] if x is not None else []):
+            low, high = min(low, end), max(high, end)
+        return low, high
+
+    def crosses(net, x, other, other_x, other_low, other_high):
+        """True if a track of net, stretched to its riser at x, passes the other riser."""
+        for y, channel in attach.get(net, []):
+            if other_low - 0.5 <= y <= other_high + 0.5:
+                start, end = track_span(net, channel, x)
+                if start - FAR_SPACE < other_x < end + FAR_SPACE:
+                    return True
+        return False
+
     def free(x, low, high, width, net):
         for other_x, other_low, other_high, other_width, other in risers:
             space = spacing(net, other, 0.3, riser=True)
             if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 0.5 and high > other_low - 0.5:
                 return False
+            if {net, other} in FAR and crosses(net, x, other, other_x, other_low, other_high):
+                return False
+
+        # nor may this riser cross a track of a net it must keep away from
+        for pair in FAR:
+            if net not in pair:
+                continue
+            (other,) = pair - {net}
+            for y, channel in attach.get(other, []):
+                if low - 0.5 <= y <= high + 0.5:
+                    start, end = track_span(other, channel)
+                    if start - FAR_SPACE < x < end + FAR_SPACE:
+                        return False
         return AREA_LEFT < x < right
 
     nets = [net for net in attach if net not in edge
             and len(attach[net]) + len(extra.get(net, [])) > 1]
-    nets.sort(key=lambda net: -(max(y for y, _ in attach[net]) - min(y for y, _ in attach[net])))
+    # vbnc goes first, and the fold nodes' risers then find room clear of its tracks
+    first = set().union(*FAR) - SPACED
+    nets.sort(key=lambda net: (net not in first, -(max(y for y, _ in attach[net]) - min(y for y, _ in attach[net]))))
     for net in nets:
         xs = sorted(pin[0] for row in rows for channel in (row.gate_channel, row.drain_channel)
                     for pin in channel.pins if pin[-1] == net)

@@ -287,7 +287,7 @@ QUIET_SPACE = 1.0
 # the fold and input nodes keep this much space from every other track and riser
 SPACED = {"fn1", "fn2", "gp", "gn", "inn", "inp"}
 SPACED_SPACE = 1.0
-PAIRS = [{"fn1", "fn2"}, {"inn", "inp"}]
+PAIRS = [{"fn1", "fn2"}, {"inn", "inp"}, {"gp", "gn"}]
 PAIR_SPACE = 2.0
 
 # a fold node coupling into the NMOS cascodes' gate costs more gain margin than any other pair

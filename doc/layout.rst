@@ -98,7 +98,8 @@ capacitors, and out on Metal5.
 
 Spacing, not shielding, keeps the sensitive nets apart. In every channel and
 between risers, the tracks of fn1, fn2, gp, gn, inn and inp keep 1 um from any
-other net. fn1 and fn2 keep 2 um from each other, and so do inn and inp. inp's
+other net. fn1 and fn2 keep 2 um from each other, and so do inn and inp, and
+gp and gn. inp's
 track lies between inn and vbp in the input pair's gate channel, because out
 drives inn in the loop. fn1 and fn2 keep 3 um from vbnc in a channel. vbnc's
 riser is placed first, and the risers of fn1 and fn2 keep 8 um from it and
@@ -201,21 +202,21 @@ nets, because a shield adds its own capacitance to the node.
 
 The capacitance of each net in Magic's extraction (the sum of every capacitor
 on the net in ``build/extracted/bomac.spice`` from ``signoff extract
-signoff/bomac_core.toml``, the netlist of ``build/helper-l2/loop7``) against the
+signoff/bomac_core.toml``, the netlist of ``build/helper-l2/loop8``) against the
 wire load that the schematic assumed:
 
 =====  ==============  =============  ==============================================
 Net    Extracted (fF)  Assumed (fF)   Largest parts
 =====  ==============  =============  ==============================================
-gp     13.9            15             vss 3.5, vdd 3.1, gn 2.9, nab 1.1
-gn     11.8            15             vss 4.6, gp 2.9, nab 0.8, vabn 0.7
-fp2    46.7            10             vdd 16.1, vss 12.6, fp1 7.5, d1 4.7
-fn2    50.0            10             vss 24.0, fn1 5.5, out 4.0, tail 3.6
-fn1    28.5            none           vss 10.6, fn2 5.5, tail 3.7, d1 2.0
-out    83.4            40             vss 69.5, fn2 4.0, fp2 3.8, vdd 3.0
+gp     13.2            15             vss 3.5, vdd 3.0, gn 2.2, nab 1.1
+gn     12.0            15             vss 5.2, gp 2.2, nab 0.9, vabn 0.7
+fp2    46.6            10             vdd 16.0, vss 12.7, fp1 7.5, d1 4.7
+fn2    50.2            10             vss 24.1, fn1 5.5, out 4.0, tail 3.6
+fn1    28.8            none           vss 10.6, fn2 5.5, tail 3.7, d1 2.1
+out    83.4            40             vss 69.4, fn2 4.0, fp2 3.8, vdd 3.0
 =====  ==============  =============  ==============================================
 
-fn1 couples 0.24 fF into vbnc and fn2 0.17 fF. inn carries 18.7 fF, of which
+fn1 couples 0.26 fF into vbnc and fn2 0.17 fF. inn carries 18.7 fF, of which
 2.8 fF goes to inp and 0.4 fF to vbp. fn2 is longer than fn1 because its riser
 also reaches Cc_n, and out because its Metal5 bar runs from the output devices
 to the capacitors. The risers of fp1 and fp2 run side by side, which costs
@@ -255,11 +256,11 @@ the drawn GDS.
 Results
 -------
 
-From ``signoff run signoff/bomac_core.toml -j 2 --out build/helper-l2/core2`` on
+From ``signoff run signoff/bomac_core.toml -j 2 --out build/helper-l2/core3`` on
 2026-12-25, except the two rules rows, which are from ``python3
 layout/rules.py build/gds/bomac.gds`` on the same GDS, and the gain margin,
 which is from ``signoff sim signoff/bomac.toml loop -j 3 --out
-build/helper-l2/loop7all`` on the same extraction:
+build/helper-l2/loop8all`` on the same extraction:
 
 =============================  ===================================================
 Check                          Result
@@ -269,7 +270,7 @@ LVS (Magic and netgen)         match
 bomac.area_um2                 23,448
 ugb, 20 pF, extracted core     289.7 kHz tt, 283.6 kHz ss_1p08V_0C,
                                228.3 kHz ss_1p08V_70C, 280.7 kHz ff_1p32V_70C
-gain margin, extracted core    19.5 dB worst (tt, 5 pF, sink state), against
+gain margin, extracted core    19.7 dB worst (tt, 5 pF, sink state), against
                                10.7 dB before the wiring changes
                                (``build/helper-l2/loop0``)
 lu_b_max_um                    9.41 (at most 20)
@@ -277,9 +278,11 @@ wide_space_margin_um           0.06 (at least 0), Metal2 tracks 0.30 um apart
                                beside a 0.6 um track, against 0.24 um (Mn.e)
 =============================  ===================================================
 
-At ff_1p32V_0C the gain margin of the extracted core is 16.9 dB (``signoff sim
+At ff_1p32V_0C the gain margin of the extracted core is 17.5 dB (``signoff sim
 crossings/bomac_crossings.toml loop --corner ff_1p32V_0C -j 3 --out
-build/helper-l2/ff0b``).
+build/helper-l2/ff0c``). With every extracted wiring capacitor removed from the
+tt 5 pF deck of ``build/helper-l2/loop7`` the gain margin is 20.1 dB, so the
+wiring now costs about 0.3 dB of it.
 
 The rules rows are not judged by the sign-off run: signoff refuses a command
 bench that never reads ``$SIGNOFF_NETLIST``, and ``layout/rules.py`` reads the

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later against the
 specification alone. Each row below is a case that held for the plan, what was
 changed, and the test or run that now covers it. Figures are from
-``signoff run signoff/bomac.toml`` of 2026-12-25 on the schematic.
+``signoff run signoff/bomac.toml -j 5 --out build/lead/final`` of 2026-12-25,
+with every row on the extracted core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,10 @@ changed, and the test or run that now covers it. Figures are from
        reports the worst phase margin over every unity crossing and the worst
        gain margin over every -180 deg crossing.
      - Rows gain_margin and phase_margin (loop bench, 5 to 30 pF, every
-       corner): worst 19.5 dB and 80.7 deg. The planted fault compensation is
-       not built yet.
+       corner): worst 19.7 dB and 79.7 deg. The planted fault compensation
+       (Cc_n returned to gn in the schematic and the layout script alike) is
+       caught by phase_margin: 46.6 deg at ss_1p08V_0C, 30 pF, in the same
+       run.
    * - The input pair leaves saturation with the inputs at 0 V at
        ff_1p32V_70C, and the bandwidth falls while the DC error stays small.
      - serious
@@ -34,8 +37,8 @@ changed, and the test or run that now covers it. Figures are from
        the sinks at gm/ID 18. The pair runs at L = 0.8 um in weak inversion
        rather than short L, for flicker noise.
      - Row input_range_ugb (icmr bench, UGB at 0 V and VDD - 0.65 V, every
-       corner): worst 211 kHz at ss_1p08V_70C. The crossing run at 0 V input
-       is still open.
+       corner): worst 227.8 kHz at ss_1p08V_70C. doc/crossings.rst has the
+       same row at the crossings.
    * - The budgets used gm/ID above the weak-inversion limit, and an output
        pair sized for it leaks 30 to 70 nA at ff_1p32V_70C.
      - serious
@@ -46,13 +49,13 @@ changed, and the test or run that now covers it. Figures are from
        switches keep vdd off the long NMOS mirrors.
      - sizing/gmid.py writes the off-current per um at Vgs = 0 and
        abs(Vds) = 1.32 V for every L and corner. Row idd_powerdown (pd bench,
-       out swept from 0 V to VDD, every corner): worst 12.5 nA at
+       out swept from 0 V to VDD, every corner): worst 13.5 nA at
        ff_1p32V_70C.
    * - A sink smaller than the tail cuts one cascode branch off during slewing
        and starves the slew current.
      - minor, serious with the first case
      - Sinks at 1.56 uA against a 1.16 uA tail, 0.40 uA above it.
-     - Row wake_up (wake bench, every corner): worst 8.7 us at ss_1p08V_70C
+     - Row wake_up (wake bench, every corner): worst 8.15 us at ss_1p08V_70C
        against 20 us.
    * - The follower driving 20 kOhm at the low end of its range sinks 22 uA,
        which raises gm_out and the resonance frequency, and no margin row
@@ -63,7 +66,7 @@ changed, and the test or run that now covers it. Figures are from
        output at 0.15 V and at VDD - 0.65 V, and the margin rows take the
        worst of the three states. The cascodes went back to L = 0.5 um.
      - Rows gain_margin and phase_margin, and the project rows
-       gain_margin_20k and phase_margin_20k: worst loaded gain margin 19.5 dB
+       gain_margin_20k and phase_margin_20k: worst loaded gain margin 19.7 dB
        (tt, 5 pF, out at 0.15 V).
    * - An AC loop gain cannot show a right-half-plane pole, so an unstable
        inner compensation loop could still report good margins.
@@ -99,9 +102,8 @@ testbenches at the crossings and with mismatch at tt, and found the faults below
        against MN_ab 8/1 um. A switch on the gn side of MN_ab opens it in
        power-down, because the long device leaks.
      - Project row idd_active_mismatch (iq bench, 50 samples at tt, every
-       sample at most 8 uA): 4.95 to 6.76 uA in ``signoff run
-       signoff/bomac.toml -j 4 --out build/lead/full`` of 2026-12-25. Row
-       idd_powerdown: worst 13.4 nA at ff_1p32V_70C in the same run.
+       sample at most 8 uA): 4.77 to 6.46 uA. Row idd_powerdown: worst
+       13.5 nA at ff_1p32V_70C.
    * - MP_ref, MP_bnc and the tail used a 0.4167 um finger and MP_nstack
        0.8333 um, off the drawing grid, where the PCells draw a finger without
        contacts. The tail ran 16% above its design current because the PMOS
@@ -113,7 +115,7 @@ testbenches at the crossings and with mismatch at tt, and found the faults below
        are 0.5 um by 2 um: MP_tail 12 of them, MP_nstack 2.
      - doc/operating_point.rst (``python3 sizing/operating_point.py``): tail
        1.205 uA at tt against 12 times the 100 nA reference. Rows wake_up and
-       bias_startup in the full run above: 7.83 and 7.71 us.
+       bias_startup: 8.15 and 8.22 us.
    * - The fold nodes sit at the sinks' Vdsat at ff_1p32V_70C, which cost
        about 2 mV of systematic offset (follower error 3.0 mV against 1.2 mV
        at tt) and 11 dB of DC gain.
@@ -124,10 +126,101 @@ testbenches at the crossings and with mismatch at tt, and found the faults below
        (doc/failures.rst, "Fold-node margins at ff_1p32V_70C"), so this item
        stays open in signoff/pending with the worst margins.
      - doc/operating_point.rst at the four locked corners: every signal-path
-       device at least 50 mV above Vdsat at tt and ss_1p08V_0C. Follower error
-       at ff_1p32V_70C 2.76 mV and DC gain 74.3 dB in the full run above.
+       device at least 50 mV above Vdsat at ss_1p08V_0C, and at least 48 mV at
+       tt (MN_cas2). Follower error at ff_1p32V_70C 2.76 mV and DC gain
+       72.4 dB. Open in signoff/pending (fold_margin).
    * - ``make check`` in a fresh clone stopped with "No module named pytest".
      - serious
      - ``make check`` builds build/venv from requirements.txt itself, and
        .ci/run only installs the system packages and calls it.
      - .ci/run on a clean clone with an empty HOME.
+
+Review of the floorplan
+-----------------------
+
+Before the core was drawn, the specification, the architecture and the
+floorplan (doc/layout.rst) went to a reviewer who had no part in them. The
+reviewer read those, the six SPICE files and the operating-point table, and ran
+the loop testbench at tt on copies of the schematic with changed wire loads.
+Ten faults were reported, two of them serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Capacitance on gp and gn costs about 0.14 dB of gain margin per fF:
+       60 fF on each took the gain margin at tt with 5 pF from 18.3 to
+       12.2 dB, while 110 fF on fn2 changed nothing. The floorplan gave the
+       gate nodes no budget, and its shield wires would have added to them.
+     - serious
+     - A budget of 30 fF on each gate node. Everything that touches gp and gn
+       (output pair, floating pair and switch, MP_cas2, MN_cas2, gate clamps)
+       sits in the output column, with 1 um spacing instead of shields.
+     - Extracted capacitance (doc/layout.rst): gp 13.2 fF, gn 12.0 fF. Rows
+       gain_margin and gain_margin_20k on the extracted core: worst 19.7 dB,
+       against 19.9 dB on the schematic. The first drawn core had 10.7 dB;
+       doc/failures.rst tells how.
+   * - The matched rows were drawn as one diffusion. In the pair row the
+       boundary between an A and a B finger is a drain of two nets, and a
+       dummy at a row's end shares a live drain, where it leaks 1.1 nA at
+       ff_1p32V_70C (eight of them on fn1: about 0.5 mV of offset) and LVS
+       sees a device the schematic does not have.
+     - serious
+     - The diffusion is broken between finger pairs and beside every
+       one-finger device, and every dummy has its own diffusion with gate,
+       source and drain on its rail.
+     - LVS of bomac_core (``signoff run signoff/bomac_core.toml -j 5 --out
+       build/lead/finalcore``): match, with the dummies dropped as shorted.
+       Row offset_sigma on the extracted core: 0.82 mV.
+   * - The out port was both on the right edge and on Metal2 at the bottom,
+       where it would meet the vss rail; vdd and vss had no pins.
+     - minor
+     - A port table in doc/layout.rst: out on Metal3 at the right edge, the
+       supplies on their Metal2 rails.
+     - LVS of bomac_core (port labels).
+   * - Strap widths were not given, and MN_out sinks up to 0.85 mA, five
+       times what a minimum Metal1 wire may carry.
+     - minor
+     - out and the output pair's straps at least 1 um on Metal1 or 0.5 um on
+       Metal2, rails 3 um.
+     - Drawn in layout/bomac.py; no current-density check is run.
+   * - The capacitors' top plates (fp2, fn2) are exposed on TopMetal1; a chip
+       wire crossing one couples about 12 fF into a cascode source.
+     - minor
+     - The macro is a routing blockage on every metal (doc/layout.rst).
+     - None; a rule for the chip's integration.
+   * - The top row as planned was about 204 um wide, and the sink array's row
+       count was not given.
+     - minor
+     - The mirror in two rows of six, the NMOS array in four rows with equal
+       counts of each sink.
+     - The drawn core's area (bomac.area_um2): 23,448 um², 178.6 um by
+       131.3 um, with the NMOS array as one row of upright fingers.
+   * - Nine devices (switches and clamps) had no place, and several of them
+       sit on gp and gn.
+     - minor
+     - Each is placed beside the node it clamps, and en_i and enb_i enter the
+       output column on one branch away from the gate nodes.
+     - LVS of bomac_core.
+   * - The class-AB loop's units differed in finger width (MP_d1 2 um against
+       4 um fingers of MP_out), and a stack beside its output device puts a
+       gradient straight into Iq.
+     - minor
+     - MP_out and MP_ab in 2 um fingers, MN_ab in 1 um fingers, each stack
+       device at the centre of the device it copies.
+     - Row idd_active_mismatch on the extracted core: 4.77 to 6.46 uA.
+   * - The wire-load cards in bomac.spice would have been seven extra devices
+       for LVS.
+     - minor
+     - Removed; the extraction carries the wiring.
+     - LVS of bomac_core.
+   * - fp2 and fn2 cannot stay on Metal1 and Metal2, because the top plates
+       are on TopMetal1.
+     - minor
+     - Each top plate comes down by a via stack beside its bottom plate, at
+       least 0.6 um from it (M5.f).
+     - DRC of bomac_core.

@@ -136,10 +136,15 @@ at L = 0.13 um already (Vgs for 1.72 uA at W/L 16 at that corner: 0.318 V at
    NMOS side came out positive at ff_1p32V_70C (+10 and +5 mV), but MN_cas2 fell
    to +34 mV at tt and the PMOS side stayed at -20 mV, so this was reverted.
 
-The margins at ff_1p32V_70C remain MN_sink1 +10, MN_sink2 -18, MN_cas2 +28,
-MP_cas1 -18, MP_cas2 -3, MP_mir1 +43 and MP_mir2 +44 mV, and at ss_1p08V_70C
-MP_cas1 and MP_cas2 +44 and +41 mV. Every binding row still holds there
-(follower error 2.76 mV, DC gain 74.3 dB).
+After the attempts, the margins at ff_1p32V_70C were MN_sink1 +10, MN_sink2 -18,
+MN_cas2 +28, MP_cas1 -18, MP_cas2 -3, MP_mir1 +43 and MP_mir2 +44 mV, and at
+ss_1p08V_70C MP_cas1 and MP_cas2 +44 and +41 mV. Splitting the output and
+class-AB devices into the stacks' finger, after the floorplan review, lowered
+the quiescent current from 5.57 to 5.33 uA at tt and moved gp and gn with it:
+MN_cas2 is now at +48 mV at tt, MP_cas2 at +31 mV at ss_1p08V_70C and -9 mV at
+ff_1p32V_70C (``python3 sizing/operating_point.py``). Every binding row still
+holds on the extracted core (follower error 2.76 mV, DC gain 72.4 dB at
+ff_1p32V_70C in ``signoff run signoff/bomac.toml -j 5 --out build/lead/final``).
 
 Drawing the core
 ----------------
@@ -183,3 +188,24 @@ simulated one commit while the next was made, and its report named the checkout
 at the time it was written. crossings/report.py now reads the run's own netlist
 copies and checks them against the commit that last changed spice/, and the run
 was repeated.
+
+**The first extracted core lost 9 dB of gain margin.** With every row moved onto
+the extraction, the worst gain margin fell from 19.9 dB on the schematic to
+10.7 dB (tt, 5 pF, follower at 0.15 V sinking into 20 kOhm), just above the
+10 dB limit, with the crossing at ff_1p32V_0C expected to miss. We reran the tt
+loop deck with groups of extracted capacitors removed. The fold node fn1 looked
+like the cause (its 97 fF removed gave 17.2 dB), but a first redraw of the NMOS
+array that cut 22 fF from it gained nothing. Removing single capacitors then
+showed that 2.9 fF from fn1 into vbnc, the gate of both NMOS cascodes, was worth
+3.5 dB on its own, from the fn1 riser running 1 um beside the vbnc riser for
+57 um. The minimum-spaced vss shields beside fn1 and fn2, the inn to vbp
+coupling and the gp and gn stubs made up most of the rest. The NMOS array is now
+one row of upright fingers, vbnc's riser is placed first and no fold-node riser
+crosses its tracks, the sensitive tracks keep 1 to 8 um from their neighbours
+instead of a shield, and gp and gn take the tracks nearest their devices. The
+gain margin on the extraction is back to 19.7 dB, and the wiring now costs
+about 0.3 dB against a deck with none.
+
+**signoff extract read a stale GDS.** When ``make gds`` failed part-way, the
+extraction quietly used the previous build/gds/bomac.gds. We check that ``make
+gds`` succeeded before reading an extraction.

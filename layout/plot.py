@@ -44,10 +44,15 @@ def main(gds="build/gds/bomac.gds", png="doc/layout.png", cell_name="bomac"):
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=alpha, label=name))
 
-    for text in cell.labels:
-        if text.texttype == 25:
-            axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="center",
-                          bbox={"boxstyle": "round,pad=0.15", "fc": "white", "alpha": 0.8})
+    # ports close together on one edge are spread out sideways so both stay legible
+    placed = []
+    for text in sorted((t for t in cell.labels if t.texttype == 25), key=lambda t: t.origin[1]):
+        x, y = text.origin
+        shift = sum(1 for px, py in placed if abs(px - x) < 1 and abs(py - y) < 0.03 * height)
+        placed.append((x, y))
+        axes.annotate(text.text, (x, y), xytext=(x + shift * 0.07 * width, y), fontsize=7,
+                      ha="center", va="center", arrowprops={"arrowstyle": "-", "lw": 0.5} if shift else None,
+                      bbox={"boxstyle": "round,pad=0.15", "fc": "white", "alpha": 0.8})
 
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)

@@ -23,35 +23,48 @@ wide-swing cascode bias network mirrors the 100 nA bench reference to every stag
 
 ## Results
 
-The table is taken, rounded, from spec/table.md of `signoff run signoff/bomac.toml` of 2026-12-25, on
-the schematic netlists with estimated wire loads (no layout yet). Worst is the
-worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C; ff at 1.32 V,
-70 C) and, where a row names them, the loads.
+Every row is simulated on the core as drawn by layout/bomac.py and extracted by
+Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
+of `signoff run signoff/bomac.toml -j 5 --out build/lead/final` of 2026-12-25.
+Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
+ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
+passes the kit's KLayout DRC deck with no error and matches its schematic in
+LVS (`signoff run signoff/bomac_core.toml -j 5 --out build/lead/finalcore`), and
+its area is 23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
 
-| Row | Limit | Worst | Unit | Where |
-|---|---|---|---|---|
-| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 5.94 | uA | tt |
-| Power-down supply current, output held anywhere between the rails | at most 50 | 12.5 | nA | ff_1p32V_70C |
-| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 211.9 | kHz | ss_1p08V_70C |
-| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 80.7 | deg | ff_1p32V_70C, 30 pF |
-| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.5 | dB | tt, 5 pF |
-| Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 102 | uA | ss_1p08V_70C |
-| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 245 | uA | ss_1p08V_70C |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.18 | us | ss_1p08V_70C |
-| Bias start-up from power-down | at most 20 | 7.79 | us | ss_1p08V_70C |
-| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 1.06 | mV | tt |
-| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.16 | mV | tt |
-| Follower error, the same at every corner | at most 5 | 3.02 | mV | ff_1p32V_70C |
-| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 2.57 | mV | ff_1p32V_70C |
-| Unity-gain bandwidth at both ends of the input range | at least 150 | 211.3 | kHz | ss_1p08V_70C |
-| Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 81.5 | deg | ff_1p32V_70C, 30 pF |
-| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.5 | dB | tt, 5 pF |
-| Open-loop DC gain, 20 pF (stretch) | at least 90 | 73.7 (84.9 at tt) | dB | ff_1p32V_70C, missed |
-| Input noise at 1 kHz (stretch) | at most 250 | 288 (232 at tt) | nV/rtHz | ff_1p32V_70C, missed |
-| Verilog-A model against the transistors, UGB error | at most 15 | | % | not built |
+| Row | Limit | Worst | Unit | Where | From |
+|---|---|---|---|---|---|
+| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 5.33 | uA | tt | extracted layout |
+| Active supply current, every one of 50 mismatch samples | at most 8 | 6.46 | uA | tt, sample 47 | extracted layout |
+| Power-down supply current, output held anywhere between the rails | at most 50 | 13.5 | nA | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.3 | kHz | ss_1p08V_70C | extracted layout |
+| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.7 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
+| Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
+| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 498 | uA | ss_1p08V_70C | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.15 | us | ss_1p08V_70C | extracted layout |
+| Bias start-up from power-down | at most 20 | 8.22 | us | ss_1p08V_70C | extracted layout |
+| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.82 | mV | tt | extracted layout |
+| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.20 | mV | tt | extracted layout |
+| Follower error, the same at every corner | at most 5 | 2.76 | mV | ff_1p32V_70C | extracted layout |
+| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 2.34 | mV | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth at both ends of the input range | at least 150 | 227.8 | kHz | ss_1p08V_70C | extracted layout |
+| Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.9 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
+| Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
+| Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
+| Verilog-A model against the transistors, UGB error | at most 15 | | % | not built | |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn GDS, `make rules` |
+| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn GDS, `make rules` |
 
-The run ends SIGNOFF OPEN. The open items, the two stretch rows among them, are
-listed in signoff/pending with their reasons.
+The run ends SIGNOFF OPEN. The open items, the two stretch rows and the two own
+layout rows that signoff does not judge among them, are listed in
+signoff/pending with their reasons. The operating-point table
+(doc/operating_point.rst) and the crossings (doc/crossings.rst) name their own
+runs. The layout, its floorplan and the extracted capacitance of the sensitive
+nets are in doc/layout.rst.
+
+![BOMAC core layout](doc/layout.png)
 
 ## Use
 
@@ -106,7 +119,8 @@ inverters, so there is no RTL, logic testbench or digital flow.
 | tests/faults/ | the planted faults, each a patch applied to a copy of the tree |
 | doc/ | floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |
 
-At tt every signal-path device is in saturation with its Vds at least 58 mV above
-the model's Vdsat, the fold nodes sit at 0.19 and 0.21 V, and gm_c / gm1 is 3.19
-(doc/operating_point.rst). doc/design_review.rst lists the plan's faults and the
+Every signal-path device is in saturation at tt, with its Vds at least 48 mV above
+the model's Vdsat (MN_cas2; doc/operating_point.rst, schematic netlists). At
+ss_1p08V_70C and ff_1p32V_70C the fold nodes leave less room than the 50 mV that
+the design review asks for, and signoff/pending lists the margins. doc/design_review.rst lists the plan's faults and the
 rows that cover them, and doc/failures.rst the failures met on the way.

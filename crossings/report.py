@@ -19,8 +19,10 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"sample (\d+)")
 SAMPLES_A_LINE = 10
 
-# the top cell is included by every deck rather than listed in [library]
+# the top cell, and the first line of a netlist that Magic extracted
 TOP_CELL = ("bomac", "spice/bomac.spice")
+EXTRACTED = re.compile(r"extracted by magic", re.IGNORECASE)
+LAYOUT_SCRIPT = "layout"
 
 # inputs besides the netlists, judged by the checkout when the report is written
 OTHER_INPUTS = ["benches", "bomac_meas", "signoff/*.toml", "crossings/*.toml"]
@@ -198,39 +200,56 @@ def top_cell(deck, name):
 
 
 def simulated_circuit(run, library, commit):
-    """The netlists that the run simulated, against the commit's schematics.
+    """The netlists that the run simulated, against the commit's sources.
     Returns the kinds of netlist copied and a list of differences."""
     folder = run / "netlists"
     copies = sorted(folder.glob("*.spice"))
     if not copies:
         raise ReportError(f"{folder}: no netlist was copied by the run")
-    pattern = library.get("schematic")
-    if not isinstance(pattern, str):
-        raise ReportError("[library] schematic is not one path pattern")
+    schematic = library.get("schematic")
+    if isinstance(schematic, str):
+        sources = {}
+    elif isinstance(schematic, list) and all(isinstance(path, str) for path in schematic):
+        sources = {Path(path).stem: path for path in schematic}
+    else:
+        raise ReportError("[library] schematic is neither a path pattern nor a list of paths")
 
-    kinds, differences = set(), []
+    kinds, differences, extracted = set(), [], {}
     for copy in copies:
         cell, _, kind = copy.name.removesuffix(".spice").partition(".")
+        text = copy.read_text()
+        if EXTRACTED.search(text.split("\n", 1)[0]):
+            kinds.add("extracted")
+            extracted[cell] = significant(top_cell(text, cell) or "")
+            continue
         kinds.add(kind or "plain")
         if kind != "schematic":
             continue
-        source = pattern.format(cell=cell)
+        source = sources.get(cell) or schematic.format(cell=cell)
         committed = git("show", f"{commit}:{source}")
-        if significant(committed) != significant(copy.read_text()):
+        if significant(committed) != significant(text):
             differences.append(f"{source} (as {copy.name})")
 
+    # every deck must hold the top cell that the run copied, or the committed schematic
     name, source = TOP_CELL
-    committed = significant(git("show", f"{commit}:{source}"))
+    if name in extracted:
+        expected, label = extracted[name], f"netlists/{name}.spice"
+    else:
+        expected, label = significant(git("show", f"{commit}:{source}")), source
     decks = sorted((run / "spec").glob("*/*/run.sp"))
     if not decks:
         raise ReportError(f"{run}/spec: no deck was written by the run")
     unlike = []
     for deck in decks:
-        text = top_cell(deck.read_text(), name)
-        if text is None or significant(text) != committed:
+        text = deck.read_text()
+        cells = deck.parent / "cells.spice"
+        if cells.is_file():
+            text += "\n" + cells.read_text()
+        found = top_cell(text, name)
+        if found is None or significant(found) != expected:
             unlike.append(deck.parent.name)
     if unlike:
-        differences.append(f"{source} in {len(unlike)} of {len(decks)} decks")
+        differences.append(f"{label} in {len(unlike)} of {len(decks)} decks")
     return kinds, differences
 
 
@@ -474,7 +493,7 @@ def comparison_section(by_name, values, corners):
     out = heading("Against the first cut", "-")
     out += ["The review of the first cut (Design review of the BOMAC plan, Review of the "
             "first cut) ran six of these crossings and held every binding row there. Its "
-            "worst figures, as the issue that asked for this run quotes them, stand below "
+            "worst figures stand below "
             "beside this run's worst and this run's figure at the same place.", ""]
     lines = []
     for name, figure, place in FIRST_CUT:
@@ -541,7 +560,10 @@ def write(args):
             raise ReportError(f"spec/table.md: no line for row {about!r}")
     date = run_date(run)
     commit, changed = checkout()
-    sources = [config["library"].get("schematic", ""), TOP_CELL[1]]
+    schematic = config["library"].get("schematic", "")
+    sources = (schematic if isinstance(schematic, list) else [schematic]) + [TOP_CELL[1]]
+    if config["library"].get("layout"):
+        sources.append(f"{LAYOUT_SCRIPT}/bomac.py")
     folders = sorted({str(Path(source).parent) for source in sources})
     netlist_commit = git("log", "-1", "--format=%h", commit, "--", *folders).strip() or commit
     kinds, differences = simulated_circuit(run, config["library"], netlist_commit)
@@ -561,11 +583,20 @@ def write(args):
             f"each other or against the passives, and it is kept out of CI. Its configuration "
             f"includes the sign-off one, whose corners cannot be left out, so the locked "
             f"corners are run again alongside.", ""]
-    text = (f"``make crossings`` ran ``{args.command}`` on {date}, with signoff "
+    text = (f"The run was ``{args.command}``, finished on {date}, with signoff "
             f"{report['version']}, on the {' and '.join(sorted(kinds))} netlists of "
             f"commit {netlist_commit}, the last to change {' and '.join(f + '/' for f in folders)}.")
+    if "extracted" in kinds:
+        edited = git("status", "--porcelain", "--untracked-files=no", "--", *folders)
+        differences += sorted(f"{line[3:]} (edited in the checkout)" for line in edited.splitlines())
+        text += (" The extracted netlist is Magic's extraction of the GDS that layout/bomac.py "
+                 "wrote, which this report cannot compare with the commit itself. It checks "
+                 "that every deck simulated the copy of that extraction and that the "
+                 "checkout's sources of it equal the commit's.")
     if differences:
         text += f" These netlists differ from the commit: {', '.join(differences)}."
+    elif "extracted" in kinds:
+        text += " Every deck holds the extraction, and the sources are unchanged."
     else:
         text += " Every netlist the run simulated equals the commit's."
     if changed:

@@ -75,7 +75,7 @@ nets are in doc/layout.rst.
 | `make gds` | draws the core into build/gds/bomac.gds (layout/bomac.py) |
 | `make rules` | our own LU.b and wide-line spacing measurements on the drawn core (layout/rules.py) |
 | `make layout-plot` | writes doc/layout.png from the drawn core |
-| `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI) |
+| `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI); it exits with signoff's status, which stays FAIL while the model row is open |
 | `make gmid` | sweeps the kit's MOS models into build/gmid/ and writes doc/gmid.png |
 | `python3 sizing/operating_point.py` | writes doc/operating_point.rst from a tt operating point |
 

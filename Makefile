@@ -13,7 +13,7 @@ all: follower
 follower: venv gds
 	signoff sim signoff/bomac.toml follower --corner tt
 
-check: test rules signoff
+check: test signoff
 
 venv: $(VENV)/.done
 
@@ -29,9 +29,9 @@ test: venv
 gds: venv
 	python3 layout/bomac.py
 
-# our own LU.b and wide-line spacing measurements, with the drawn core's rows
+# our own LU.b and wide-line spacing measurements; bomac_core.toml judges them
 rules: gds
-	python3 layout/rules.py build/gds/bomac.gds --lu-b-max 20 --margin-min 0
+	python3 layout/rules.py build/gds/bomac.gds
 
 layout-plot: gds
 	python3 layout/plot.py build/gds/bomac.gds doc/layout.png

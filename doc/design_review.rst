@@ -25,7 +25,10 @@ with every row on the extracted core, unless a row names another run.
        reports the worst phase margin over every unity crossing and the worst
        gain margin over every -180 deg crossing.
      - Rows gain_margin and phase_margin (loop bench, 5 to 30 pF, every
-       corner): worst 19.7 dB and 79.7 deg. The planted fault compensation
+       corner): worst 19.7 dB and 79.7 deg. With 20 mismatch samples at tt
+       the gain margin at 5 pF stays at 18.9 dB or more (``signoff sim
+       signoff/bomac.toml loop --corner tt --samples 20 --at cload=5e-12 --out
+       build/lead/loopmc5``). The planted fault compensation
        (Cc_n returned to gn in the schematic and the layout script alike) is
        caught by phase_margin: 46.6 deg at ss_1p08V_0C, 30 pF, in the same
        run.

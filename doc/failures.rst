@@ -209,3 +209,9 @@ about 0.3 dB against a deck with none.
 **signoff extract read a stale GDS.** When ``make gds`` failed part-way, the
 extraction quietly used the previous build/gds/bomac.gds. We check that ``make
 gds`` succeeded before reading an extraction.
+
+**The rules testbench gave no figures.** Our first rules testbench read the GDS
+alone, and signoff refused its figures, because a command that never reads the
+netlist it is given cannot show that they belong to that circuit. layout/rules.py
+now takes the extracted netlist, measures the cell that its subcircuit names and
+fails when a port of the netlist has no pin label there.

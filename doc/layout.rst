@@ -256,9 +256,8 @@ the drawn GDS.
 Results
 -------
 
-From ``signoff run signoff/bomac_core.toml -j 2 --out build/helper-l2/core3`` on
-2026-12-25, except the two rules rows, which are from ``python3
-layout/rules.py build/gds/bomac.gds`` on the same GDS, and the gain margin,
+From ``signoff run signoff/bomac_core.toml -j 5 --out build/lead/core2`` on
+2026-12-25, except the gain margin,
 which is from ``signoff sim signoff/bomac.toml loop -j 3 --out
 build/helper-l2/loop8all`` on the same extraction:
 
@@ -284,6 +283,7 @@ build/helper-l2/ff0c``). With every extracted wiring capacitor removed from the
 tt 5 pF deck of ``build/helper-l2/loop7`` the gain margin is 20.1 dB, so the
 wiring now costs about 0.3 dB of it.
 
-The rules rows are not judged by the sign-off run: signoff refuses a command
-bench that never reads ``$SIGNOFF_NETLIST``, and ``layout/rules.py`` reads the
-GDS only, so the run lists both rows as not measured.
+The rules testbench runs ``layout/rules.py`` on the GDS with the extracted
+netlist beside it. The netlist's subcircuit names the cell that is measured, and
+each of its ports must be a pin label of that cell, so the figures belong to the
+circuit that the run extracted.

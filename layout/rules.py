@@ -26,6 +26,7 @@ METALS = {
 }
 
 LU_B = 20.0
+PIN_TEXT = 25
 
 # rule, metals, wider than, parallel run above, spacing (um)
 WIDE_RULES = [
@@ -74,6 +75,36 @@ def load(path, cell_name=None):
         names = ", ".join(top.name for top in tops) or "none"
         raise RuleError(f"{path} needs exactly one top cell or --cell, it has: {names}")
     return layout, tops[0]
+
+
+def subckt(path):
+    """Name and ports of the first .subckt in a netlist, the circuit whose layout is measured."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error.strerror}")
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise RuleError(f"{path}: .subckt without a name")
+            return words[1], [word for word in words[2:] if "=" not in word]
+    raise RuleError(f"{path} holds no .subckt")
+
+
+def check_ports(layout, cell, ports):
+    """Every port of the netlist is a pin label of the measured cell, so the GDS is that circuit's."""
+    labelled = set()
+    for layer in layout.layer_indexes():
+        info = layout.get_info(layer)
+        if info.datatype != PIN_TEXT:
+            continue
+        for shape in cell.shapes(layer).each(kdb.Shapes.STexts):
+            labelled.add(shape.text_string.lower())
+    missing = [port for port in ports if port.lower() not in labelled]
+    if missing:
+        raise RuleError(f"cell {cell.name} has no pin label for port {', '.join(missing)}")
 
 
 def shapes(layout, cell, layer):
@@ -210,28 +241,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default=GDS)
     parser.add_argument("--cell", help="cell to measure, default the only top cell")
+    parser.add_argument("--netlist", help="netlist of the circuit: its .subckt names the cell, "
+                        "and each of its ports must be a pin label there")
     parser.add_argument("--only", choices=["lu_b", "wide_space"], help="run one check")
-    parser.add_argument("--lu-b-max", type=float, help="fail above this tie distance (um)")
-    parser.add_argument("--margin-min", type=float, help="fail below this spacing margin (um)")
     args = parser.parse_args(argv)
-    broken = []
 
     try:
+        ports = None
+        if args.netlist:
+            name, ports = subckt(args.netlist)
+            if args.cell and args.cell != name:
+                raise RuleError(f"--cell {args.cell} is not the netlist's {name}")
+            args.cell = name
         layout, cell = load(args.gds, args.cell)
+        if ports is not None:
+            check_ports(layout, cell, ports)
 
         if args.only in (None, "lu_b"):
             distance, worst = lu_b(layout, cell)
             print(f"lu_b_max_um = {distance:.3f}")
             print(f"LU.b worst N+ active point at {point_text(layout, worst)} um lies "
                   f"{distance:.3f} um from the nearest substrate tie (limit {LU_B:g})")
-            if args.lu_b_max is not None and distance > args.lu_b_max:
-                broken.append(f"lu_b_max_um {distance:.3f} above {args.lu_b_max:g}")
 
         if args.only in (None, "wide_space"):
             worst = wide_space(layout, cell)
-            margin = MARGIN_CAP if worst is None else worst[0]
-            if args.margin_min is not None and margin < args.margin_min:
-                broken.append(f"wide_space_margin_um {margin:.3f} below {args.margin_min:g}")
             if worst is None:
                 print(f"wide_space_margin_um = {MARGIN_CAP:.3f}")
                 print(f"wide-line spacing measured no pair within {MARGIN_CAP:g} um of its rule, "
@@ -244,10 +277,7 @@ def main(argv=None):
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
-
-    for text in broken:
-        print(f"rules.py: {text}", file=sys.stderr)
-    return 1 if broken else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ XMN_ref_mir ref_m vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 
 * NMOS cascode bias
 * a replica of the cascodes at their density on a long diode; the fold nodes sit
-* at its Vgs, 0.21 V at tt and 0.13 V at ff_1p32V_70C
+* at its Vgs, 0.21 to 0.22 V at tt and 0.13 to 0.16 V at ff_1p32V_70C
 XMP_bnc vbnc vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XMN_bnc vbnc vbnc bnc_s vss sg13_lv_nmos w=0.4u l=0.5u ng=1
 XMN_bnc_foot bnc_s bnc_s vss vss sg13_lv_nmos w=1.2u l=6u ng=1

@@ -201,15 +201,39 @@ def test_bench_command():
     assert figures == {"lu_b_max_um": "19.000", "wide_space_margin_um": "0.010"}
 
 
-@pytest.mark.parametrize("far, space, status", [(19, 0.23, 0), (21, 0.23, 1), (19, 0.21, 1)])
-def test_limits(far, space, status):
+def port_labels(*names):
     def draw(cell):
-        nplus_and_tie(cell, far - 0.5)
-        two_lines(METALS["Metal1"], 0.5, space, 2)(cell)
+        nplus_and_tie(cell, 5)
+        two_lines(METALS["Metal1"], 0.5, 0.23, 2)(cell)
+        for index, name in enumerate(names):
+            cell.add(gdstk.Label(name, (index, 3), layer=8, texttype=25))
+    return draw
 
-    result = run_script(write(f"limits_{far}_{int(space * 100)}", draw), "--lu-b-max", 20, "--margin-min", 0)
+
+@pytest.mark.parametrize("ports, status", [("vdd out", 0), ("vdd out en", 1)])
+def test_netlist_ports(ports, status):
+    netlist = CASES / "rules_netlist.spice"
+    netlist.write_text(f"* extracted\n.subckt top {ports}\nR1 vdd out 1k\n.ends top\n")
+    result = run_script(write("ports", port_labels("vdd", "out")), "--netlist", netlist)
     assert result.returncode == status
-    assert ("rules.py:" in result.stderr) == bool(status)
+    assert ("no pin label for port en" in result.stderr) == bool(status)
+
+
+def test_netlist_names_the_cell():
+    netlist = CASES / "rules_other.spice"
+    netlist.write_text(".subckt other vdd\n.ends other\n")
+    result = run_script(write("other", port_labels("vdd")), "--netlist", netlist)
+    assert result.returncode == 1 and "has no cell other" in result.stderr
+
+
+@pytest.mark.parametrize("text", [None, "* no subcircuit here\n"])
+def test_netlist_missing_or_without_subckt(text):
+    netlist = CASES / "rules_bad.spice"
+    netlist.unlink(missing_ok=True)
+    if text is not None:
+        netlist.write_text(text)
+    result = run_script(write("bad", port_labels("vdd")), "--netlist", netlist)
+    assert result.returncode == 1 and "rules.py:" in result.stderr
 
 
 def test_missing_gds():

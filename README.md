@@ -29,8 +29,9 @@ of `signoff run signoff/bomac.toml -j 5 --out build/lead/final` of 2026-12-25.
 Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
 ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in
-LVS (`signoff run signoff/bomac_core.toml -j 5 --out build/lead/finalcore`), and
-its area is 23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
+LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
+(`signoff run signoff/bomac_core.toml -j 5 --out build/lead/core2`). Its area is
+23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
@@ -54,11 +55,17 @@ its area is 23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
 | Verilog-A model against the transistors, UGB error | at most 15 | | % | not built | |
-| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn GDS, `make rules` |
-| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn GDS, `make rules` |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core2) |
+| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core2) |
 
-The run ends SIGNOFF OPEN. The open items, the two stretch rows and the two own
-layout rows that signoff does not judge among them, are listed in
+With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
+at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and
+82.7 deg at 5 pF and between 80.1 and 82.0 deg at 20 pF (`signoff sim
+signoff/bomac.toml loop --corner tt --samples 20`, with `--at cload=5e-12 --out
+build/lead/loopmc5` and `--out build/lead/loopmc`).
+
+The bomac run ends SIGNOFF OPEN. The open items, the two stretch rows among them,
+are listed in
 signoff/pending with their reasons. The operating-point table
 (doc/operating_point.rst) and the crossings (doc/crossings.rst) name their own
 runs. The layout, its floorplan and the extracted capacitance of the sensitive
@@ -71,7 +78,7 @@ nets are in doc/layout.rst.
 | Command | What it does |
 |---|---|
 | `make` | runs the follower testbench at tt and prints its figures |
-| `make check` | runs pytest, draws the core, measures its LU.b and wide-line spacing, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
+| `make check` | runs pytest, draws the core, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
 | `make gds` | draws the core into build/gds/bomac.gds (layout/bomac.py) |
 | `make rules` | our own LU.b and wide-line spacing measurements on the drawn core (layout/rules.py) |
 | `make layout-plot` | writes doc/layout.png from the drawn core |

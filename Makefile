@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot
+.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot model
 
 all: follower
 
@@ -33,11 +33,18 @@ gds: venv
 rules: gds
 	python3 layout/rules.py build/gds/bomac.gds
 
+# the Verilog-A model, compiled for ngspice and never committed
+model: build/model/bomac.osdi
+
+build/model/bomac.osdi: model/bomac.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 layout-plot: gds
 	python3 layout/plot.py build/gds/bomac.gds doc/layout.png
 
 # every configuration in turn; the open items are printed first
-signoff: venv gds
+signoff: venv gds model
 	@echo "open items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
@@ -50,7 +57,7 @@ gmid: venv
 # written even when a row misses, and the target then exits with signoff's status.
 CROSSINGS_RUN := signoff run crossings/bomac_crossings.toml --only spec -j 2 --out build/crossings
 
-crossings: venv
+crossings: venv gds model
 	@status=0; $(CROSSINGS_RUN) || status=$$?; \
 	python3 crossings/report.py build/crossings --command "$(CROSSINGS_RUN)" || exit 1; \
 	exit $$status

@@ -26,9 +26,10 @@ class LoopFigures:
     minus180: list   # (frequency, gain margin dB) at each -180 deg crossing
 
 
-def loop_figures(freq, T):
+def loop_figures(freq, T, gain_margin=True):
     """LoopFigures of T at increasing frequencies freq, interpolated in log f.
-    The phase is unwrapped from the lowest frequency, where it must be within +-90 deg."""
+    The phase is unwrapped from the lowest frequency, where it must be within +-90 deg.
+    Without gain_margin, a phase that never reaches -180 deg gives an infinite gm."""
     f = np.asarray(freq, dtype=float)
     T = np.asarray(T, dtype=complex)
     if f.ndim != 1 or f.shape != T.shape or len(f) < 2:
@@ -70,13 +71,17 @@ def loop_figures(freq, T):
         k = (level - ph[i]) / (ph[i + 1] - ph[i])
         fc = 10 ** (x[i] + k * (x[i + 1] - x[i]))
         minus180.append((fc, -(db[i] + k * (db[i + 1] - db[i]))))
-    if not minus180:
+    if not minus180 and not gain_margin:
+        gm = float("inf")
+    elif not minus180:
         raise MeasureError(f"loop_figures: phase never crosses -180 deg between "
                            f"{f[0]:g} and {f[-1]:g} Hz (it stays within "
                            f"{ph.min():.1f} to {ph.max():.1f} deg)")
+    else:
+        gm = float(min(g for _, g in minus180))
 
     return LoopFigures(a0=float(db[0]), ugb=float(ugb),
                        pm=float(min(p for _, p in unity)),
-                       gm=float(min(g for _, g in minus180)),
+                       gm=gm,
                        unity=[(float(a), float(b)) for a, b in unity],
                        minus180=[(float(a), float(b)) for a, b in minus180])

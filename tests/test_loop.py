@@ -140,6 +140,14 @@ def test_no_minus_180_crossing_is_refused():
         loop_figures(F, poles(F, 1e4, 10, 200e3))
 
 
+def test_two_poles_without_gain_margin():
+    # a two-pole model never reaches -180 deg; its gain margin is then infinite
+    result = loop_figures(F, poles(F, 1e4, 20, 2e6), gain_margin=False)
+    assert result.gm == float("inf") and result.minus180 == []
+    assert result.ugb == pytest.approx(root(lambda f: abs(poles(f, 1e4, 20, 2e6)) - 1, 1e4, 1e7),
+                                       rel=1e-3)
+
+
 @pytest.mark.parametrize("a", [1, 0.1, 30, 2 - 3j])
 def test_middlebrook_recovers_t(a):
     # Tv = T(1+a) + a and Ti = T(1+1/a) + 1/a, with a = Zs/Zl, for any T.

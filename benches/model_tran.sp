@@ -1,0 +1,30 @@
+BOMAC model_tran: wake-up, supply current and large steps of the follower with 20 pF
+.include $ROOT/spice/bomac.spice
+.include $ROOT/benches/parts.spice
+
+Vdd vdd 0 {vdd}
+Vbias_supply bias_supply 0 {vdd}
+Iref bias_supply ibias 100n
+
+* enable rises at 5 us with a 10 ns edge
+Ven en_source 0 pwl(0 0 5u 0 5.01u {vdd})
+Xren en_source en 0 bench_res r=1k
+
+* input down to 0.15 V at 60 us and back to 0.4 V at 80 us
+Vin in_source 0 pwl(0 0.4 60u 0.4 60.01u 0.15 80u 0.15 80.01u 0.4)
+Xrin in_source inp 0 bench_res r=1k
+Xdut vdd 0 inp out out ibias en bomac
+Xload out 0 bench_cap c=20p
+.ic v(out)=0
+
+.control
+set num_threads=1
+alterparam bench_temp = $temp
+reset
+save v(out) v(en) v(ibias) vdd#branch
+tran 10n 100u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata model_tran.txt v(out) v(en) v(ibias) vdd#branch
+.endc
+.end

@@ -1,0 +1,264 @@
+"""Model testbench: the transistors' block runs, the model card they give, and the
+model in the same loop.
+
+Run by signoff as a command testbench, once for each corner:
+
+    python3 -m bomac_meas.model --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .benches import (BIAS_NODES, WAKE_BAND, check_log, corner_vdd, flat_name, loop,
+                      loop_gain, mean_over, probes, require_length, wake)
+from .errors import MeasureError
+from .loop import middlebrook
+from .fit import cmim, first_stage, input_capacitance, knee, lag_time, output_stage, poles
+from .transient import crossing_time, settling_time
+from .wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_LINE = ".include $ROOT/spice/bomac.spice"
+WRAPPER = ROOT / "model" / "bomac.spice"
+CARD = "bomac_model.spice"
+LOAD = 20e-12
+REFERENCE = 100e-9
+COMPENSATION = {"fn2", "fp2"}
+PROBE = re.compile(r"v\(xdut(\.\w+)+\)")
+
+
+# Decks
+
+def compose(bench, cells, header, flat=False):
+    """A testbench deck with the corner's header and the given cells in place of
+    the schematic include. With flat, probes of nets inside blocks take the names
+    that extraction gives them."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    if CELL_LINE not in lines:
+        raise MeasureError(f"benches/{bench} has no line '{CELL_LINE}'")
+    deck = [lines[0], f".include {header}"]
+    for line in lines[1:]:
+        if line == CELL_LINE:
+            deck += [f".include {cell}" for cell in cells]
+        else:
+            line = line.replace("$ROOT", str(ROOT))
+            if flat:
+                line = PROBE.sub(lambda match: flat_name(match.group(0)), line)
+            deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def is_flat(netlist):
+    """True for an extracted netlist, whose blocks are no longer subcircuits."""
+    text = Path(netlist).read_text().lower()
+    return ".subckt bomac " in text and ".subckt bomac_stage1" not in text
+
+
+def simulate(folder, name, bench, cells, header, flat=False):
+    """Run one deck in its own fresh folder and return that folder."""
+    run = Path(folder) / name
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    (run / "deck.sp").write_text(compose(bench, cells, header, flat))
+    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=run,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"{run}: ngspice exited with {result.returncode}: "
+                           f"{result.stderr.strip()[-300:]}")
+    check_log(run)
+    return run
+
+
+# Figures of the runs
+
+def transient(run, vdd):
+    """Wake-up, supply currents, reference voltage and slew rates from model_tran."""
+    path = run / "model_tran.txt"
+    data = read_wrdata(path, ["v(out)", "v(en)", "v(ibias)", "vdd#branch"])
+    t, out = data["time"], data["v(out)"]
+    require_length(t, 100e-6)
+    edge = crossing_time(t, data["v(en)"], vdd / 2, "rising", t[0])
+    awake = t < 59.9e-6
+    figures = {
+        "wake_us": settling_time(t[awake], out[awake], 0.4, WAKE_BAND, edge) * 1e6,
+        "idd_ua": -mean_over(t, data["vdd#branch"], 40e-6, 60e-6) * 1e6,
+        "ipd_na": -mean_over(t, data["vdd#branch"], 1e-6, 4.9e-6) * 1e9,
+        "vbias": mean_over(t, data["v(ibias)"], 40e-6, 60e-6),
+    }
+
+    # 20 to 80 % of each 0.25 V step
+    high, low = 0.35, 0.2
+    down = (crossing_time(t, out, low, "falling", 60e-6)
+            - crossing_time(t, out, high, "falling", 60e-6))
+    up = (crossing_time(t, out, high, "rising", 80e-6)
+          - crossing_time(t, out, low, "rising", 80e-6))
+    figures["slew_down_v_per_us"] = (high - low) / down * 1e-6
+    figures["slew_up_v_per_us"] = (high - low) / up * 1e-6
+    figures["slew_v_per_us"] = min(figures["slew_down_v_per_us"], figures["slew_up_v_per_us"])
+    return figures
+
+
+def stage(run):
+    """Output stage transfer, the MIM area density, and the output currents."""
+    data = read_wrdata(run / "stage_ac.txt")
+    data.update(probes(data, run / "stage_ac.txt", ["v(out)", "v(xdut.gp)", "v(inn)", "iin"]))
+    figures = {"frequency": data["frequency"],
+               "ratio": data["v(out)"] / data["v(xdut.gp)"],
+               "cin": input_capacitance(data["frequency"], data["iin"] / data["v(inn)"])}
+    text = (run / "stage_carea.txt").read_text().split() if (run / "stage_carea.txt").is_file() else []
+    try:
+        figures["carea"] = float(text[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{run / 'stage_carea.txt'}: no area density") from None
+    for name in ("source_near", "source_far", "sink_near", "sink_far"):
+        figures[name] = float(read_wrdata(run / f"stage_{name}.txt", [name])[name][-1])
+    return figures
+
+
+def compensation(netlist, carea):
+    """The capacitance between out and the cascode sources, read from the netlist."""
+    total, found = 0.0, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("X") or words[3] != "cap_cmim":
+            continue
+        if {words[1], words[2]} & {"out"} and {words[1], words[2]} & COMPENSATION:
+            size = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                w, length = (_micron(size[key]) for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise MeasureError(f"{netlist}: cannot read the size of {line.strip()}") from None
+            total += cmim(w, length, carea)
+            found.append(words[0])
+    if len(found) != 2:
+        raise MeasureError(f"{netlist}: expected two compensation capacitors on out, "
+                           f"found {len(found)} ({', '.join(found) or 'none'})")
+    return total
+
+
+def _micron(value):
+    return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
+
+
+# Parameters
+
+def open_loop(run):
+    """The loop gain of the unity-gain loop with 20 pF (state 0 of the loop testbench)."""
+    tv = read_wrdata(run / "loop_v0", ["tv"])
+    ti = read_wrdata(run / "loop_i0", ["ti"])
+    if not np.array_equal(tv["frequency"], ti["frequency"]):
+        raise MeasureError(f"{run}: loop_v0 and loop_i0 have different frequencies")
+    return tv["frequency"], middlebrook(tv["tv"], ti["ti"])
+
+
+def parameters(loop_run, tran, stage_figures, bias_lag, cc):
+    """The model card's parameters from the transistors' runs. The poles come from
+    the open-loop response, not from its unity crossing, which the model is
+    then held to."""
+    a0, p1, p2 = poles(*open_loop(loop_run))
+    gbw = 10 ** (a0 / 20) * p1
+    gmo, ro = output_stage(stage_figures["frequency"], stage_figures["ratio"], gbw, LOAD + cc)
+    gm1, r1, c1 = first_stage(a0, p1, p2, gmo, ro, LOAD, cc)
+    isource, knee_source = knee(stage_figures["source_near"], stage_figures["source_far"])
+    isink, knee_sink = knee(stage_figures["sink_near"], stage_figures["sink_far"])
+    if not tran["ipd_na"] > 0:
+        raise MeasureError(f"the power-down supply current is {tran['ipd_na']:g} nA, not positive")
+    return {
+        "cin": stage_figures["cin"], "gm1": gm1, "r1": r1, "c1": c1, "cc": cc,
+        "islew_up": tran["slew_up_v_per_us"] * 1e6 * cc,
+        "islew_down": tran["slew_down_v_per_us"] * 1e6 * cc,
+        "gmo": gmo, "ro": ro,
+        "isource": isource, "vknee_source": knee_source,
+        "isink": isink, "vknee_sink": knee_sink,
+        "iq": tran["idd_ua"] * 1e-6, "ipd": tran["ipd_na"] * 1e-9,
+        "rbias": tran["vbias"] / REFERENCE, "tau_wake": bias_lag,
+    }, {"a0_db": a0, "p1_hz": p1, "p2_hz": p2}
+
+
+def write_card(path, values):
+    lines = [".model bomac_model bomac_va"]
+    lines += [f"+ {name}={value:.6e}" for name, value in values.items()]
+    Path(path).write_text("* written by bomac_meas.model from this corner's transistor runs\n"
+                          + "\n".join(lines) + "\n")
+
+
+# Bench
+
+def run_bench(folder, header, netlist):
+    vdd = corner_vdd()
+    folder = Path(folder)
+    cells = [str(Path(netlist).resolve())]
+    flat = is_flat(netlist)
+
+    loop_run = simulate(folder, "transistor_loop", "loop.sp", cells, header, flat)
+    transistor_loop = loop(loop_run)
+    wake_run = simulate(folder, "transistor_wake", "wake.sp", cells, header, flat)
+    transistor_wake = wake(wake_run)
+    tran = transient(simulate(folder, "transistor_tran", "model_tran.sp", cells, header, flat), vdd)
+    stage_figures = stage(simulate(folder, "transistor_stage", "model_stage.sp", cells, header, flat))
+
+    data = read_wrdata(wake_run / "wake.txt")
+    data.update(probes(data, wake_run / "wake.txt", ["v(en)"] + BIAS_NODES))
+    edge = crossing_time(data["time"], data["v(en)"], vdd / 2, "rising", data["time"][0])
+    bias_lag = max(lag_time(data["time"], data[node], edge) for node in BIAS_NODES)
+
+    cc = compensation(netlist, stage_figures["carea"])
+    values, readings = parameters(loop_run, tran, stage_figures, bias_lag, cc)
+    write_card(folder / CARD, values)
+    (folder / "parameters.json").write_text(json.dumps({**values, **readings}, indent=1) + "\n")
+
+    model_cells = [str(WRAPPER), str(folder / CARD)]
+    # the model has two poles, so its phase never reaches -180 deg
+    model_run = simulate(folder, "model_loop", "loop.sp", model_cells, header)
+    model_gain = loop_gain(model_run, "loop_v0", "loop_i0", gain_margin=False)
+    model_loop = {"ugb_khz": model_gain.ugb / 1e3, "a0_db": model_gain.a0,
+                  "pm_unloaded_deg": model_gain.pm}
+    model_tran = transient(simulate(folder, "model_tran", "model_tran.sp", model_cells, header), vdd)
+
+    model = {"ugb_khz": model_loop["ugb_khz"], "a0_db": model_loop["a0_db"],
+             "pm_deg": model_loop["pm_unloaded_deg"], "slew_v_per_us": model_tran["slew_v_per_us"],
+             "idd_ua": model_tran["idd_ua"], "wake_us": model_tran["wake_us"]}
+    transistors = {"ugb_khz": transistor_loop["ugb_khz"], "a0_db": transistor_loop["a0_db"],
+                   "pm_deg": transistor_loop["pm_unloaded_deg"], "slew_v_per_us": tran["slew_v_per_us"],
+                   "idd_ua": tran["idd_ua"], "wake_us": transistor_wake["wake_us"]}
+    figures = dict(model)
+    figures["ugb_err_pct"] = abs(model["ugb_khz"] - transistors["ugb_khz"]) / transistors["ugb_khz"] * 100
+    figures.update({f"transistor_{name}": value for name, value in transistors.items()})
+    figures["transistor_bias_us"] = transistor_wake["bias_us"]
+    figures["tau_wake_us"] = bias_lag * 1e6
+    figures["p1_hz"] = readings["p1_hz"]
+    figures["p2_khz"] = readings["p2_hz"] / 1e3
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m bomac_meas.model")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    args = parser.parse_args(argv)
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            print(f"model: {path}: no such file", file=sys.stderr)
+            return 1
+    try:
+        figures = run_bench(os.environ.get("SIGNOFF_DIR", "."), args.header, args.netlist)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

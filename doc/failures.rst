@@ -215,3 +215,26 @@ alone, and signoff refused its figures, because a command that never reads the
 netlist it is given cannot show that they belong to that circuit. layout/rules.py
 now takes the extracted netlist, measures the cell that its subcircuit names and
 fails when a port of the netlist has no pin label there.
+
+Model
+-----
+
+**The model's loop gain divided by zero.** The loop testbench's current injection
+needs some current into inn, and the first model's inputs drew none, so ngspice
+stopped on (1 - ib) / ib. The model now carries the pair's input capacitance, read
+from the transistors' input current at 10 kHz (106 fF at tt).
+
+**The model's loop had no gain margin to read.** A two-pole loop never reaches
+-180 deg, and loop_figures refused it. The model testbench now asks for the unity
+crossing alone, and the model's gain margin is not reported.
+
+**The first fit agreed with itself.** The first card placed both poles so that the
+model crossed unity exactly where the transistors did, which made the UGB error
+0.01 % by construction. The poles now come from the 3 dB and -135 deg points of the
+open-loop response, and the unity crossing is left to the model (0.28 % at tt in
+build/lead/model2).
+
+**Block probes failed on the extracted core.** The wake testbench probes
+v(xdut.xclassab.vabp), which extraction flattens to v(xdut.xclassab_vabp). signoff
+renames them in its own decks, and the model testbench now does the same when its
+netlist has no block subcircuits.

@@ -1,0 +1,72 @@
+Verilog-A model
+===============
+
+model/bomac.va is a behavioural model of BOMAC for OpenVAF, with the same seven
+pins as the drawn cell. We use it for records too long to run on the transistors
+(doc/records.rst) and as the view a system designer simulates. It is continuous in
+time, with no events, because OpenVAF compiles cross, timer, transition, idtmod and
+absdelay but gives wrong results with them. `make model` compiles it into
+build/model/bomac.osdi, and signoff loads that file through the ``osdi`` key of
+signoff/bomac.toml. model/bomac.spice wraps it as a subcircuit named bomac, so any
+testbench of the amplifier runs on the model once the card is included.
+
+Equations
+---------
+
+The model is the amplifier reduced to its two gain nodes. The input pair drives the
+gate node with
+
+    i1 = b · Islew · tanh(gm1 · (V(inp) − V(inn)) / Islew)
+
+so it gives gm1 for small signals and the tail current when it slews, with separate
+Islew for rising and falling steps. The gate node has the first stage's resistance
+r1 and capacitance c1. The compensation current cc · dV(out)/dt is drawn from out
+and returned to the gate node, as the cascodes return it from fp2 and fn2, so there
+is no feedforward zero. The output stage turns the gate voltage into
+
+    iout = −b · (gmo · V(gate) + (V(out) − VDD/2) / ro)
+
+limited on each side to b · Imax · (1 − exp(−headroom / Vknee)), where the headroom
+is the distance from out to the rail it drives towards. That one expression gives
+both the current limits and the output swing. In the unity-gain loop with a load CL
+this is a two-pole loop gain
+
+    T(s) = gm1 · r1 · gmo · ro / (1 + s·b1 + s²·b2)
+    b1 = r1 · ro · (gmo · cc + (CL + cc) / r1 + c1 / ro)
+    b2 = r1 · ro · (CL + cc) · c1
+
+with the gain-bandwidth gm1/cc and the second pole near gmo · cc / ((CL + cc) · c1).
+
+The supply draws b · Iq + (1 − b) · Ipd, and the output current comes from vdd when
+it is sourced and returns to vss when it is sunk. The bias state b follows en
+through a first-order lag, tau_wake · db/dt + b = on(en), where on(en) is a smooth
+step at VDD/2. The tail current, gm1, the output stage and the quiescent current
+all scale with b, so the model wakes up as the bias network comes up, and with b
+at zero the output floats on its capacitance and a 1 TOhm leak. The inputs carry
+the pair's input capacitance cin, and ibias is a resistor that draws the 100 nA
+reference at its measured voltage.
+
+The model has no offset, no noise and no temperature term. Its parameters are taken
+at each corner instead, and the records add the transistors' noise with a seeded
+source at the input.
+
+Parameters from the transistors
+-------------------------------
+
+The model testbench (``model`` in signoff/bomac.toml, bomac_meas/model.py) runs the
+transistor circuit at each corner, on the extracted core, and reads every parameter
+from those runs. Nothing is typed in or kept between runs.
+
+=================  =============  =========  ===========  ===========  =============  ===========  ===========
+Corner        UGB (kHz)      Error (%)  A0 (dB)      PM (deg)     Slew (V/us)    Iq (uA)      Wake (us)
+============  =============  =========  ===========  ===========  =============  ===========  ===========
+tt            290.6 / 289.8  0.28       82.7 / 82.7  82.1 / 81.1  0.102 / 0.109  5.33 / 5.33  7.04 / 7.09
+ss_1p08V_0C   282.7 / 283.6  0.35       83.4 / 83.4  81.0 / 81.1  0.094 / 0.100  4.82 / 4.82  7.85 / 7.35
+ss_1p08V_70C  228.0 / 228.3  0.14       80.4 / 80.4  82.1 / 82.0  0.087 / 0.095  5.11 / 5.11  8.09 / 8.15
+ff_1p32V_70C  282.9 / 280.7  0.77       72.4 / 72.4  82.3 / 80.4  0.105 / 0.114  5.85 / 5.85  6.39 / 7.26
+============  =============  =========  ===========  ===========  =============  ===========  ===========
+
+The two-pole fit puts every pole above p2 into p2, so the model's phase margin is up
+to 2 deg high, and it has no gain margin (its phase never reaches -180 deg). Its slew
+rate is 6 to 9 % low because the tanh has not fully saturated between 20 and 80 % of
+a 0.25 V step. The lag reproduces the wake-up within 0.9 us.

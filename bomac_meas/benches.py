@@ -56,12 +56,17 @@ def corner_vdd():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
-def loop_gain(folder, voltage_file, current_file, gain_margin=True):
+def loop_response(folder, voltage_file, current_file):
+    """Frequencies and loop gain T from the files of a double injection."""
     tv = read_wrdata(Path(folder) / voltage_file, ["tv"])
     ti = read_wrdata(Path(folder) / current_file, ["ti"])
     if not np.array_equal(tv["frequency"], ti["frequency"]):
         raise MeasureError(f"{voltage_file} and {current_file} have different frequencies")
-    return loop_figures(tv["frequency"], middlebrook(tv["tv"], ti["ti"]), gain_margin)
+    return tv["frequency"], middlebrook(tv["tv"], ti["ti"])
+
+
+def loop_gain(folder, voltage_file, current_file, gain_margin=True):
+    return loop_figures(*loop_response(folder, voltage_file, current_file), gain_margin)
 
 
 def require_length(t, stop):

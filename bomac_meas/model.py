@@ -15,12 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .benches import (BIAS_NODES, WAKE_BAND, check_log, corner_vdd, flat_name, loop,
-                      loop_gain, mean_over, probes, require_length, wake)
+                      loop_gain, loop_response, mean_over, probes, require_length, wake)
 from .errors import MeasureError
-from .loop import middlebrook
 from .fit import cmim, first_stage, input_capacitance, knee, lag_time, output_stage, poles
 from .transient import crossing_time, settling_time
 from .wrdata import read_wrdata
@@ -152,20 +149,11 @@ def _micron(value):
 
 # Parameters
 
-def open_loop(run):
-    """The loop gain of the unity-gain loop with 20 pF (state 0 of the loop testbench)."""
-    tv = read_wrdata(run / "loop_v0", ["tv"])
-    ti = read_wrdata(run / "loop_i0", ["ti"])
-    if not np.array_equal(tv["frequency"], ti["frequency"]):
-        raise MeasureError(f"{run}: loop_v0 and loop_i0 have different frequencies")
-    return tv["frequency"], middlebrook(tv["tv"], ti["ti"])
-
-
 def parameters(loop_run, tran, stage_figures, bias_lag, cc):
     """The model card's parameters from the transistors' runs. The poles come from
-    the open-loop response, not from its unity crossing, which the model is
-    then held to."""
-    a0, p1, p2 = poles(*open_loop(loop_run))
+    the loop gain of the unity-gain loop with 20 pF (the loop testbench's state 0),
+    away from its unity crossing, which the model is then held to."""
+    a0, p1, p2 = poles(*loop_response(loop_run, "loop_v0", "loop_i0"))
     gbw = 10 ** (a0 / 20) * p1
     gmo, ro = output_stage(stage_figures["frequency"], stage_figures["ratio"], gbw, LOAD + cc)
     gm1, r1, c1 = first_stage(a0, p1, p2, gmo, ro, LOAD, cc)

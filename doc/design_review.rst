@@ -227,3 +227,48 @@ Ten faults were reported, two of them serious.
      - Each top plate comes down by a via stack beside its bottom plate, at
        least 0.6 um from it (M5.f).
      - DRC of bomac_core.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy of
+the tree, builds with ``make gds``, and runs against the row it names. Every one of
+them changes the schematic and the layout script alike, except layout_pair, which
+must be caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 32
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with and without the slip
+   * - compensation
+     - Cc_n returned to gn, the gate of MN_out, instead of fn2
+     - phase_margin
+     - 46.6 deg at ss_1p08V_0C, 30 pF, against 79.7 deg worst without it
+       (build/lead/final).
+   * - tail
+     - MP_tail, the first stage's tail mirror, with six of its twelve fingers
+     - ugb
+     - Transistors: 118.2 kHz at ss_1p08V_70C against 228.3 kHz, and 150.7
+       against 289.7 kHz at tt. The model follows: 117.9 against 228.0 kHz at
+       ss_1p08V_70C, 150.5 against 290.6 kHz at tt, and 147.0 against 282.7 kHz
+       at ss_1p08V_0C.
+   * - layout_pair
+     - the last finger of the input pair drawn as MP_in1 instead of MP_in2,
+       in the layout script alone
+     - lvs
+     - LVS mismatch (bomac_core.toml).
+
+The tail fault's transistor figures come from ``signoff run
+build/helper-t/bomac_tail.toml --only faults -j 2 --out build/helper-t/faults`` and
+``signoff sim signoff/bomac.toml loop --corner C -j 2`` with and without the patch,
+and the model's from ``signoff sim signoff/bomac.toml model -j 3`` in a patched copy
+of the tree (build/lead/tailcopy, run folder build/lead/tailmodel) against
+build/lead/model3, all of 2026-12-25. At ff_1p32V_70C the patched transistors did
+not wake up within the wake testbench's 45 us record (0.394 V at its end, against
+0.4 V +- 4 mV), so the model testbench stopped there and printed nothing at that
+corner. The slip also cuts the DC gain by 6 to 9 dB and halves the slew rate
+(0.054 against 0.109 V/us at tt).

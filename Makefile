@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot model
+.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot model datasheet
 
 all: follower
 
@@ -61,3 +61,22 @@ crossings: venv gds model
 	@status=0; $(CROSSINGS_RUN) || status=$$?; \
 	python3 crossings/report.py build/crossings --command "$(CROSSINGS_RUN)" || exit 1; \
 	exit $$status
+
+# the datasheet's runs, plots and tables, outside CI
+# Each command is written beside its run once the run has ended, and the tables name it.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS_RUN := signoff sim signoff/bomac.toml iq pd loop iout wake offset follower icmr noise --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --samples 0 -j 2 --out $(DATASHEET)/corners
+DATASHEET_MISMATCH_RUN := signoff sim signoff/bomac.toml iq offset --samples 50 -j 2 --out $(DATASHEET)/mismatch
+DATASHEET_SWEEP_RUN := signoff sim datasheet/bomac_datasheet.toml iout_sweep -j 2 --out $(DATASHEET)/iout_sweep
+
+datasheet: venv gds model
+	mkdir -p $(DATASHEET)
+	rm -f $(DATASHEET)/*.command
+	$(DATASHEET_CORNERS_RUN)
+	echo "$(DATASHEET_CORNERS_RUN)" > $(DATASHEET)/corners.command
+	$(DATASHEET_MISMATCH_RUN)
+	echo "$(DATASHEET_MISMATCH_RUN)" > $(DATASHEET)/mismatch.command
+	$(DATASHEET_SWEEP_RUN)
+	echo "$(DATASHEET_SWEEP_RUN)" > $(DATASHEET)/iout_sweep.command
+	python3 -m datasheet.plots $(DATASHEET) doc
+	python3 -m datasheet.table $(DATASHEET) doc/datasheet.rst

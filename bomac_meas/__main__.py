@@ -4,7 +4,7 @@ import os
 import sys
 
 from .benches import BENCHES, check_log
-from .errors import MeasureError
+from .output import print_figures
 
 
 def main(argv):
@@ -12,15 +12,12 @@ def main(argv):
         print(f"usage: python3 -m bomac_meas {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
+
+    def figures():
         check_log(folder)
-        figures = BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return BENCHES[argv[0]](folder)
+
+    return print_figures(argv[0], figures)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ from .benches import (BIAS_NODES, WAKE_BAND, check_log, corner_vdd, flat_name, l
                       loop_gain, loop_response, mean_over, probes, require_length, wake)
 from .errors import MeasureError
 from .fit import cmim, first_stage, input_capacitance, knee, lag_time, output_stage, poles
+from .output import print_figures
 from .transient import crossing_time, settling_time
 from .wrdata import read_wrdata
 
@@ -238,14 +239,8 @@ def main(argv):
         if not Path(path).is_file():
             print(f"model: {path}: no such file", file=sys.stderr)
             return 1
-    try:
-        figures = run_bench(os.environ.get("SIGNOFF_DIR", "."), args.header, args.netlist)
-    except MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", lambda: run_bench(os.environ.get("SIGNOFF_DIR", "."),
+                                                    args.header, args.netlist))
 
 
 if __name__ == "__main__":

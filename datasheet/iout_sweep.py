@@ -8,6 +8,7 @@ import numpy as np
 
 from bomac_meas import MeasureError, read_wrdata
 from bomac_meas.benches import check_log, corner_vdd
+from bomac_meas.output import print_figures
 
 RAIL_MARGIN = 0.15
 
@@ -34,14 +35,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        result = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        print(f"iout_sweep: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("iout_sweep", lambda: figures(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

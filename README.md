@@ -82,7 +82,9 @@ nets are in doc/layout.rst.
 | `make gds` | draws the core into build/gds/bomac.gds (layout/bomac.py) |
 | `make rules` | our own LU.b and wide-line spacing measurements on the drawn core (layout/rules.py) |
 | `make layout-plot` | writes doc/layout.png from the drawn core |
-| `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI); it exits with signoff's status, which stays FAIL while the model row is open |
+| `make model` | compiles model/bomac.va with OpenVAF into build/model/bomac.osdi |
+| `make datasheet` | runs the datasheet's testbenches at the four corners, 50 mismatch samples at tt and the output current sweep into build/datasheet/ (about 7 minutes), then writes doc/datasheet_*.png and the generated tables of doc/datasheet.rst (outside CI) |
+| `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI); it exits with signoff's status |
 | `make gmid` | sweeps the kit's MOS models into build/gmid/ and writes doc/gmid.png |
 | `python3 sizing/operating_point.py` | writes doc/operating_point.rst from a tt operating point |
 
@@ -91,6 +93,7 @@ nets are in doc/layout.rst.
 ## Tools
 
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `PDK_ROOT`.
+- OpenVAF (openvaf-reloaded) for the Verilog-A model.
 - Python 3.11 with numpy 2, pytest, matplotlib, gdstk and klayout; `make` and
   `make check` install them into build/venv from requirements.txt.
 - `signoff`, the project's sign-off command, which runs the kit's KLayout DRC
@@ -117,14 +120,16 @@ inverters, so there is no RTL, logic testbench or digital flow.
 |---|---|
 | spice/ | bomac.spice wires the five blocks: bomac_bias, bomac_stage1, bomac_classab, bomac_output, bomac_enable |
 | benches/ | one ngspice deck per testbench, and parts.spice with the kit loads sized for each corner |
-| bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`) |
+| bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`), and the model testbench (`python3 -m bomac_meas.model`) with the fit of the model's parameters |
 | tests/ | pytest for bomac_meas; test inputs in tests/cases/ |
 | sizing/ | gm/ID sweep (gmid.py) and the operating-point table (operating_point.py) |
 | layout/ | bomac.py draws the core from the kit's PCells, rules.py measures LU.b and the wide-line spacing, plot.py plots it |
 | signoff/ | bomac.toml (every row on the extracted core), bomac_core.toml (DRC, LVS, extraction, UGB), the locked limits and the pending list |
+| model/ | bomac.va, the Verilog-A model, and bomac.spice, which wraps it as the cell bomac (doc/model.rst) |
 | crossings/ | the configuration and report script of `make crossings` |
+| datasheet/ | plots.py and table.py, which write the datasheet's plots and tables from the runs of `make datasheet`, and the output current sweep (bomac_datasheet.toml, iout_sweep.sp), outside CI |
 | tests/faults/ | the planted faults, each a patch applied to a copy of the tree |
-| doc/ | floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |
+| doc/ | datasheet and its plots, the model, floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |
 
 Every signal-path device is in saturation at tt, with its Vds at least 48 mV above
 the model's Vdsat (MN_cas2; doc/operating_point.rst, schematic netlists). At

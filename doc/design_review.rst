@@ -247,8 +247,7 @@ must be caught by LVS.
    * - compensation
      - Cc_n returned to gn, the gate of MN_out, instead of fn2
      - phase_margin
-     - 46.6 deg at ss_1p08V_0C, 30 pF, against 79.7 deg worst without it
-       (build/lead/final).
+     - 46.6 deg at ss_1p08V_0C, 30 pF, against 79.7 deg worst without it.
    * - tail
      - MP_tail, the first stage's tail mirror, with six of its twelve fingers
      - ugb
@@ -262,12 +261,12 @@ must be caught by LVS.
      - lvs
      - LVS mismatch (bomac_core.toml).
 
-The tail fault's transistor figures come from ``signoff run
-build/helper-t/bomac_tail.toml --only faults -j 2 --out build/helper-t/faults`` and
-``signoff sim signoff/bomac.toml loop --corner C -j 2`` with and without the patch,
-and the model's from ``signoff sim signoff/bomac.toml model -j 3`` in a patched copy
-of the tree (build/lead/tailcopy, run folder build/lead/tailmodel) against
-build/lead/model3, all of 2026-12-25. At ff_1p32V_70C the patched transistors did
+The faults' transistor figures come from ``signoff run signoff/bomac.toml -j 3
+--out build/lead/final7``, which reports both caught, and from ``signoff sim
+signoff/bomac.toml loop --corner C -j 2`` with and without the tail patch. The
+model's figures come from ``signoff sim signoff/bomac.toml model -j 3`` in a patched
+copy of the tree (build/lead/tailcopy, run folder build/lead/tailmodel) and from the
+model testbench of final7, all of 2026-12-25. At ff_1p32V_70C the patched transistors did
 not wake up within the wake testbench's 45 us record (0.394 V at its end, against
 0.4 V +- 4 mV), so the model testbench stopped there and printed nothing at that
 corner. The slip also cuts the DC gain by 6 to 9 dB and halves the slew rate

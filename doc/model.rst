@@ -57,10 +57,50 @@ The model testbench (``model`` in signoff/bomac.toml, bomac_meas/model.py) runs 
 transistor circuit at each corner, on the extracted core, and reads every parameter
 from those runs. Nothing is typed in or kept between runs.
 
-=================  =============  =========  ===========  ===========  =============  ===========  ===========
+=================  ==========================================  =====================================
+Parameter          Run                                         Reading
+=================  ==========================================  =====================================
+A0, p1, p2         loop testbench, unity-gain loop, 20 pF      DC gain, the 3 dB frequency and the
+                                                               -135 deg frequency of T(f), solved
+                                                               exactly for two poles
+gmo, ro            model_stage, v(out)/v(gp) in the loop       the stage gain at 0.01 Hz and at
+                                                               A0 · p1 with CL + cc on out
+gm1, r1, c1        from A0, p1, p2, gmo, ro, CL and cc         the loop-gain equations above
+cc                 the netlist's two MIM capacitors on out     area and fringe at the corner's
+                                                               density
+cin                model_stage, current into inn               susceptance at 10 kHz
+Islew up, down     model_tran, 0.25 V steps                    20 to 80 % slope times cc
+Imax, Vknee        model_stage, out held 0.15 V and 0.3 V      the exponential knee through both
+                   from each rail, 50 mV overdrive             currents
+Iq, Ipd, rbias     model_tran                                  supply current awake and asleep,
+                                                               reference voltage
+tau_wake           wake testbench                              area above the slowest bias gate's
+                                                               normalised rise after the en edge
+=================  ==========================================  =====================================
+
+The readings agree with the transistors' operating point at tt (doc/operating_point.rst,
+schematic). The model's gm1 is 18.6 uS against 18.5 and 18.9 uS for the two input
+devices, and its gmo is 71.5 uS against 72.6 uS for MP_out and MN_out together.
+
+The card is written into the run folder as bomac_model.spice, with every value in
+parameters.json beside it. The bench then runs the model in the loop testbench and
+in model_tran, and prints its figures beside the transistors'.
+
+Agreement
+---------
+
+From the model testbench in ``signoff run signoff/bomac.toml -j 3 --out
+build/lead/final7`` of 2026-12-25, on the extracted core. The row model_ugb holds
+the model's unity-gain bandwidth within 15 % of the transistors' at every corner.
+
+Each cell gives the model's figure, then the transistors'. A0 and Iq are parameters
+taken over unchanged, so they agree by construction. UGB, PM, slew and wake-up come
+out of the model's own runs.
+
+============  =============  =========  ===========  ===========  =============  ===========  ===========
 Corner        UGB (kHz)      Error (%)  A0 (dB)      PM (deg)     Slew (V/us)    Iq (uA)      Wake (us)
 ============  =============  =========  ===========  ===========  =============  ===========  ===========
-tt            290.6 / 289.8  0.28       82.7 / 82.7  82.1 / 81.1  0.102 / 0.109  5.33 / 5.33  7.04 / 7.09
+tt            290.6 / 289.7  0.28       82.7 / 82.7  82.1 / 81.1  0.102 / 0.109  5.33 / 5.33  7.04 / 7.09
 ss_1p08V_0C   282.7 / 283.6  0.35       83.4 / 83.4  81.0 / 81.1  0.094 / 0.100  4.82 / 4.82  7.85 / 7.35
 ss_1p08V_70C  228.0 / 228.3  0.14       80.4 / 80.4  82.1 / 82.0  0.087 / 0.095  5.11 / 5.11  8.09 / 8.15
 ff_1p32V_70C  282.9 / 280.7  0.77       72.4 / 72.4  82.3 / 80.4  0.105 / 0.114  5.85 / 5.85  6.39 / 7.26
@@ -69,4 +109,9 @@ ff_1p32V_70C  282.9 / 280.7  0.77       72.4 / 72.4  82.3 / 80.4  0.105 / 0.114 
 The two-pole fit puts every pole above p2 into p2, so the model's phase margin is up
 to 2 deg high, and it has no gain margin (its phase never reaches -180 deg). Its slew
 rate is 6 to 9 % low because the tanh has not fully saturated between 20 and 80 % of
-a 0.25 V step. The lag reproduces the wake-up within 0.9 us.
+a 0.25 V step. The lag reproduces the wake-up within 0.9 us, although the
+transistors' output waits about 3 us for the bias network before it moves, while
+the model's starts at once and slews more slowly at first.
+
+The tail fault moves the model with the transistors (doc/design_review.rst, planted
+faults): at ss_1p08V_70C the model gives 117.9 kHz against the transistors' 118.2 kHz.

@@ -25,7 +25,7 @@ wide-swing cascode bias network mirrors the 100 nA bench reference to every stag
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of `signoff run signoff/bomac.toml -j 5 --out build/lead/final` of 2026-12-25.
+of `signoff run signoff/bomac.toml -j 3 --out build/lead/final7` of 2026-12-25.
 Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
 ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in
@@ -54,7 +54,7 @@ LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
 | Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | | % | not built | |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.77 | % | ff_1p32V_70C | model against extracted layout |
 | Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core2) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core2) |
 
@@ -64,9 +64,16 @@ at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and
 signoff/bomac.toml loop --corner tt --samples 20`, with `--at cload=5e-12 --out
 build/lead/loopmc5` and `--out build/lead/loopmc`).
 
-The bomac run ends SIGNOFF OPEN. The open items, the two stretch rows among them,
-are listed in
-signoff/pending with their reasons. The operating-point table
+The bomac run ends SIGNOFF PASS, with both planted faults of that configuration
+caught (tail by ugb, compensation by phase_margin). The two stretch rows are
+printed as missed and gate nothing. They and the project's other open items are
+listed in signoff/pending with their reasons.
+
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every
+figure as min, typ and max over the four corners with the crossings kept apart,
+the spread over 50 mismatch samples, the power-down current against the output
+voltage and the main curves, all made by `make datasheet`. The Verilog-A model,
+its equations and its agreement with the transistors are in doc/model.rst. The operating-point table
 (doc/operating_point.rst) and the crossings (doc/crossings.rst) name their own
 runs. The layout, its floorplan and the extracted capacitance of the sensitive
 nets are in doc/layout.rst.

@@ -153,3 +153,16 @@ def input_capacitance(freq, admittance, at=10e3):
         raise MeasureError(f"input_capacitance: the input is not capacitive at {at:g} Hz "
                            f"({capacitance:g} F)")
     return float(capacitance)
+
+
+def class_ab_current(gain_rest_db, gain_loaded_db, ro, load, current):
+    """Rest current (A) of a class-AB pair, 2 iqo sinh(v / 2 iqo gmo), whose gm grows
+    by sqrt(1 + (i / 2 iqo)^2) when it drives `current` into a resistive load, from
+    the loop's DC gain at rest and with that load."""
+    if not (ro > 0 and load > 0 and current > 0):
+        raise MeasureError("class_ab_current needs a positive ro, load and current")
+    rise = 10 ** ((gain_loaded_db - gain_rest_db) / 20) * (ro + load) / load
+    if not rise > 1:
+        raise MeasureError(f"class_ab_current: the output stage's gm does not rise with "
+                           f"{current * 1e6:.3g} uA (ratio {rise:.3f})")
+    return current / (2 * math.sqrt(rise * rise - 1))

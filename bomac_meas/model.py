@@ -18,7 +18,8 @@ from pathlib import Path
 from .benches import (BIAS_NODES, WAKE_BAND, check_log, corner_vdd, flat_name, loop,
                       loop_gain, loop_response, mean_over, probes, require_length, wake)
 from .errors import MeasureError
-from .fit import cmim, first_stage, input_capacitance, knee, lag_time, output_stage, poles
+from .fit import (class_ab_current, cmim, first_stage, input_capacitance, knee, lag_time,
+                  output_stage, poles)
 from .output import print_figures
 from .transient import crossing_time, settling_time
 from .wrdata import read_wrdata
@@ -28,6 +29,8 @@ CELL_LINE = ".include $ROOT/spice/bomac.spice"
 WRAPPER = ROOT / "model" / "bomac.spice"
 CARD = "bomac_model.spice"
 LOAD = 20e-12
+RESISTOR = 20e3
+LOW_END = 0.15
 REFERENCE = 100e-9
 COMPENSATION = {"fn2", "fp2"}
 PROBE = re.compile(r"v\(xdut(\.\w+)+\)")
@@ -150,7 +153,7 @@ def _micron(value):
 
 # Parameters
 
-def parameters(loop_run, tran, stage_figures, bias_lag, cc):
+def parameters(loop_run, tran, stage_figures, bias_lag, cc, vdd):
     """The model card's parameters from the transistors' runs. The poles come from
     the loop gain of the unity-gain loop with 20 pF (the loop testbench's state 0),
     away from its unity crossing, which the model is then held to."""
@@ -158,6 +161,10 @@ def parameters(loop_run, tran, stage_figures, bias_lag, cc):
     gbw = 10 ** (a0 / 20) * p1
     gmo, ro = output_stage(stage_figures["frequency"], stage_figures["ratio"], gbw, LOAD + cc)
     gm1, r1, c1 = first_stage(a0, p1, p2, gmo, ro, LOAD, cc)
+
+    # state 1 of the loop testbench: out at 0.15 V sinking into 20 kOhm to VDD/2
+    sinking = loop_gain(loop_run, "loop_v1", "loop_i1").a0
+    iqo = class_ab_current(a0, sinking, ro, RESISTOR, (vdd / 2 - LOW_END) / RESISTOR)
     isource, knee_source = knee(stage_figures["source_near"], stage_figures["source_far"])
     isink, knee_sink = knee(stage_figures["sink_near"], stage_figures["sink_far"])
     if not tran["ipd_na"] > 0:
@@ -166,7 +173,7 @@ def parameters(loop_run, tran, stage_figures, bias_lag, cc):
         "cin": stage_figures["cin"], "gm1": gm1, "r1": r1, "c1": c1, "cc": cc,
         "islew_up": tran["slew_up_v_per_us"] * 1e6 * cc,
         "islew_down": tran["slew_down_v_per_us"] * 1e6 * cc,
-        "gmo": gmo, "ro": ro,
+        "gmo": gmo, "iqo": iqo, "ro": ro,
         "isource": isource, "vknee_source": knee_source,
         "isink": isink, "vknee_sink": knee_sink,
         "iq": tran["idd_ua"] * 1e-6, "ipd": tran["ipd_na"] * 1e-9,
@@ -202,7 +209,7 @@ def run_bench(folder, header, netlist):
     bias_lag = max(lag_time(data["time"], data[node], edge) for node in BIAS_NODES)
 
     cc = compensation(netlist, stage_figures["carea"])
-    values, readings = parameters(loop_run, tran, stage_figures, bias_lag, cc)
+    values, readings = parameters(loop_run, tran, stage_figures, bias_lag, cc, vdd)
     write_card(folder / CARD, values)
     (folder / "parameters.json").write_text(json.dumps({**values, **readings}, indent=1) + "\n")
 
@@ -220,6 +227,12 @@ def run_bench(folder, header, netlist):
     transistors = {"ugb_khz": transistor_loop["ugb_khz"], "a0_db": transistor_loop["a0_db"],
                    "pm_deg": transistor_loop["pm_unloaded_deg"], "slew_v_per_us": tran["slew_v_per_us"],
                    "idd_ua": tran["idd_ua"], "wake_us": transistor_wake["wake_us"]}
+
+    # DC gain with 20 kOhm to VDD/2, out at 0.15 V and at VDD - 0.65 V
+    for state, name in ((1, "a0_sink_db"), (2, "a0_source_db")):
+        model[name] = loop_gain(model_run, f"loop_v{state}", f"loop_i{state}", gain_margin=False).a0
+        transistors[name] = loop_gain(loop_run, f"loop_v{state}", f"loop_i{state}").a0
+
     figures = dict(model)
     figures["ugb_err_pct"] = abs(model["ugb_khz"] - transistors["ugb_khz"]) / transistors["ugb_khz"] * 100
     figures.update({f"transistor_{name}": value for name, value in transistors.items()})

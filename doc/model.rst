@@ -22,11 +22,15 @@ so it gives gm1 for small signals and the tail current when it slews, with separ
 Islew for rising and falling steps. The gate node has the first stage's resistance
 r1 and capacitance c1. The compensation current cc · dV(out)/dt is drawn from out
 and returned to the gate node, as the cascodes return it from fp2 and fn2, so there
-is no feedforward zero. The output stage turns the gate voltage into
+is no feedforward zero. The output stage is a class-AB pair, whose two currents
+keep their product while their difference drives the load, so it turns the gate
+voltage into
 
-    iout = −b · (gmo · V(gate) + (V(out) − VDD/2) / ro)
+    iout = b · (2 · Iqo · sinh(−gmo · V(gate) / (2 · Iqo)) − (V(out) − VDD/2) / ro)
 
-limited on each side to b · Imax · (1 − exp(−headroom / Vknee)), where the headroom
+Its gm is gmo at rest and rises as sqrt(1 + (iout / 2·Iqo)²) with the load current,
+which is the model's main nonlinearity in the follower. The current is limited
+on each side to b · Imax · (1 − exp(−headroom / Vknee)), where the headroom
 is the distance from out to the rail it drives towards. That one expression gives
 both the current limits and the output swing. In the unity-gain loop with a load CL
 this is a two-pole loop gain
@@ -66,6 +70,8 @@ A0, p1, p2         loop testbench, unity-gain loop, 20 pF      DC gain, the 3 dB
 gmo, ro            model_stage, v(out)/v(gp) in the loop       the stage gain at 0.01 Hz and at
                                                                A0 · p1 with CL + cc on out
 gm1, r1, c1        from A0, p1, p2, gmo, ro, CL and cc         the loop-gain equations above
+Iqo                loop testbench, out at 0.15 V sinking       the rise of gmo that the DC gain
+                   into 20 kOhm to VDD/2                       with the load implies
 cc                 the netlist's two MIM capacitors on out     area and fringe at the corner's
                                                                density
 cin                model_stage, current into inn               susceptance at 10 kHz

@@ -18,6 +18,7 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
 
     // output stage
     parameter real gmo = 60e-6 from (0:inf);
+    parameter real iqo = 1e-3 from (0:inf);
     parameter real ro = 2e6 from (0:inf);
     parameter real isource = 200e-6 from (0:inf);
     parameter real isink = 800e-6 from (0:inf);
@@ -32,7 +33,7 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
     parameter real ven_width = 20e-3 from (0:inf);
     parameter real gfloat = 1e-12 from (0:inf);
 
-    real on, state, vd, vmid, itail, i1;
+    real on, state, vd, vmid, i1, drive;
     real headroom_up, headroom_down, isource_now, isink_now;
     real iout_linear, iout, isupply;
 
@@ -61,8 +62,10 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
         I(gate, vss) <+ -cc * ddt(V(out, vss));
         I(out, vss) <+ cc * ddt(V(out, vss));
 
-        // output stage: gmo and ro, then the current it can give near each rail
-        iout_linear = -state * (gmo * V(gate, vss) + (V(out) - vmid) / ro);
+        // output stage: a class-AB pair whose gm rises with its current from gmo at
+        // rest, then ro, then the current it can give near each rail
+        drive = 20 * tanh(-gmo * V(gate, vss) / (2 * iqo) / 20);
+        iout_linear = state * (2 * iqo * sinh(drive) - (V(out) - vmid) / ro);
         headroom_up = max(V(vdd, out), 0);
         headroom_down = max(V(out, vss), 0);
         isource_now = max(state * isource * (1 - exp(-headroom_up / vknee_source)), 1e-15);

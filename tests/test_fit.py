@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from bomac_meas import MeasureError
-from bomac_meas.fit import (cmim, first_stage, input_capacitance, knee, lag_time,
-                            output_stage, poles)
+from bomac_meas.fit import (class_ab_current, cmim, first_stage, input_capacitance, knee,
+                            lag_time, output_stage, poles)
 
 F = np.logspace(-2, 9, 11 * 40 + 1)   # the loop testbench's sweep, 40 points a decade
 
@@ -136,3 +136,15 @@ def test_input_capacitance_refuses_an_inductive_input():
 
 def test_cmim_of_the_compensation_capacitor():
     assert cmim(57.7, 57.7, 1.5e-15) == pytest.approx(57.7 ** 2 * 1.5e-15 + 4 * 57.7 * 40e-18)
+
+
+def test_class_ab_current_from_the_loaded_gain():
+    iqo, ro, load, current = 3.8e-6, 370e3, 20e3, 22.5e-6
+    rise = math.sqrt(1 + (current / (2 * iqo)) ** 2)
+    loaded = 80 + 20 * math.log10(rise * load / (ro + load))
+    assert class_ab_current(80, loaded, ro, load, current) == pytest.approx(iqo)
+
+
+def test_class_ab_current_refuses_a_gain_that_does_not_rise():
+    with pytest.raises(MeasureError, match="does not rise"):
+        class_ab_current(80, 40, 370e3, 20e3, 22.5e-6)

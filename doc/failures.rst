@@ -238,3 +238,9 @@ build/lead/model2).
 v(xdut.xclassab.vabp), which extraction flattens to v(xdut.xclassab_vabp). signoff
 renames them in its own decks, and the model testbench now does the same when its
 netlist has no block subcircuits.
+
+**A fault's build failed on a missing temp file.** signoff builds the planted
+faults at the same time, and the kit's PCell library writes and deletes fixed file
+names in the temp folder, so one build deleted a file that the other was reading
+(``/tmp/ptap1_code_pre.py``, build/lead/final8). layout/bomac.py now gives each
+build a temp folder of its own.

@@ -1,7 +1,9 @@
 """BOMAC core layout, written to build/gds/bomac.gds by gdstk from the kit's PCells."""
 import argparse
+import atexit
 import math
 import os
+import shutil
 import sys
 import tempfile
 
@@ -9,6 +11,12 @@ import gdstk
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes fixed file names in the temp folder, so
+# two builds at once (the planted faults) race. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="bomac_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
+
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 

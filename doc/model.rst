@@ -96,28 +96,35 @@ Agreement
 ---------
 
 From the model testbench in ``signoff run signoff/bomac.toml -j 3 --out
-build/lead/final7`` of 2026-12-25, on the extracted core. The row model_ugb holds
+build/lead/final8`` of 2026-12-25, on the extracted core. The row model_ugb holds
 the model's unity-gain bandwidth within 15 % of the transistors' at every corner.
 
-Each cell gives the model's figure, then the transistors'. A0 and Iq are parameters
-taken over unchanged, so they agree by construction. UGB, PM, slew and wake-up come
-out of the model's own runs.
+Each cell gives the model's figure, then the transistors'. The unloaded DC gain and
+Iq are parameters taken over unchanged, so they agree by construction (82.7 dB and
+5.33 uA at tt). The others come out of the model's own runs. A0 sink and A0 source
+are the loop testbench's DC gains with 20 kOhm to VDD/2 and the output at 0.15 V
+and at VDD - 0.65 V.
 
-============  =============  =========  ===========  ===========  =============  ===========  ===========
-Corner        UGB (kHz)      Error (%)  A0 (dB)      PM (deg)     Slew (V/us)    Iq (uA)      Wake (us)
-============  =============  =========  ===========  ===========  =============  ===========  ===========
-tt            290.6 / 289.7  0.28       82.7 / 82.7  82.1 / 81.1  0.102 / 0.109  5.33 / 5.33  7.04 / 7.09
-ss_1p08V_0C   282.7 / 283.6  0.35       83.4 / 83.4  81.0 / 81.1  0.094 / 0.100  4.82 / 4.82  7.85 / 7.35
-ss_1p08V_70C  228.0 / 228.3  0.14       80.4 / 80.4  82.1 / 82.0  0.087 / 0.095  5.11 / 5.11  8.09 / 8.15
-ff_1p32V_70C  282.9 / 280.7  0.77       72.4 / 72.4  82.3 / 80.4  0.105 / 0.114  5.85 / 5.85  6.39 / 7.26
-============  =============  =========  ===========  ===========  =============  ===========  ===========
+============  =============  =========  ===========  =============  ===========  ============  ==============
+Corner        UGB (kHz)      Error (%)  PM (deg)     Slew (V/us)    Wake (us)    A0 sink (dB)  A0 source (dB)
+============  =============  =========  ===========  =============  ===========  ============  ==============
+tt            290.6 / 289.7  0.29       82.1 / 81.1  0.102 / 0.109  7.04 / 7.09  67.1 / 66.8   57.4 / 58.7
+ss_1p08V_0C   282.7 / 283.6  0.34       81.0 / 81.1  0.094 / 0.100  7.85 / 7.35  68.6 / 68.4   59.3 / 63.5
+ss_1p08V_70C  228.0 / 228.3  0.13       82.1 / 82.0  0.087 / 0.095  8.09 / 8.15  64.9 / 64.6   56.5 / 60.0
+ff_1p32V_70C  282.9 / 280.7  0.79       82.4 / 80.4  0.105 / 0.114  6.39 / 7.26  58.4 / 58.0   48.6 / 53.6
+============  =============  =========  ===========  =============  ===========  ============  ==============
 
 The two-pole fit puts every pole above p2 into p2, so the model's phase margin is up
 to 2 deg high, and it has no gain margin (its phase never reaches -180 deg). Its slew
 rate is 6 to 9 % low because the tanh has not fully saturated between 20 and 80 % of
-a 0.25 V step. The lag reproduces the wake-up within 0.9 us, although the
-transistors' output waits about 3 us for the bias network before it moves, while
+a 0.25 V step. The model's gain with the load follows the transistors' within
+0.4 dB at 0.15 V, where Iqo is read, but is 1.3 to 5 dB low at VDD - 0.65 V. The
+model has no term for the input level, and the cause of that difference has not been
+traced. The lag reproduces the wake-up within 0.9 us, although the transistors'
+output waits about 3 us for the bias network before it moves, while
 the model's starts at once and slews more slowly at first.
 
 The tail fault moves the model with the transistors (doc/design_review.rst, planted
-faults): at ss_1p08V_70C the model gives 117.9 kHz against the transistors' 118.2 kHz.
+faults): at ss_1p08V_70C the model gave 117.9 kHz against the transistors' 118.2 kHz,
+in a run made before the class-AB output law was added, which leaves the gm at rest
+and so the bandwidth unchanged.

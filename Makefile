@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps and layout scripts run as python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot model datasheet
+.PHONY: all follower check test rules signoff gmid venv crossings gds layout-plot model datasheet records
 
 all: follower
 
@@ -80,3 +80,8 @@ datasheet: venv gds model
 	echo "$(DATASHEET_SWEEP_RUN)" > $(DATASHEET)/iout_sweep.command
 	python3 -m datasheet.plots $(DATASHEET) doc
 	python3 -m datasheet.table $(DATASHEET) doc/datasheet.rst
+
+# long records on the model and their checks on the transistors, outside CI
+# The runner writes doc/records.rst even when a record misses a limit or fails, then exits non-zero.
+records: venv gds model
+	python3 -m records.run --out build/records

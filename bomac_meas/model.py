@@ -38,13 +38,14 @@ PROBE = re.compile(r"v\(xdut(\.\w+)+\)")
 
 # Decks
 
-def compose(bench, cells, header, flat=False):
-    """A testbench deck with the corner's header and the given cells in place of
-    the schematic include. With flat, probes of nets inside blocks take the names
-    that extraction gives them."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
+def compose(deck, cells, header, flat=False):
+    """A deck with the corner's header after its title and the given cells in place
+    of the schematic include. A bare name is a deck in benches/. With flat, probes of
+    nets inside blocks take the names that extraction gives them."""
+    deck = ROOT / "benches" / deck if isinstance(deck, str) else Path(deck)
+    lines = deck.read_text().splitlines()
     if CELL_LINE not in lines:
-        raise MeasureError(f"benches/{bench} has no line '{CELL_LINE}'")
+        raise MeasureError(f"{deck} has no line '{CELL_LINE}'")
     deck = [lines[0], f".include {header}"]
     for line in lines[1:]:
         if line == CELL_LINE:

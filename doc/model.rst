@@ -43,8 +43,12 @@ with the gain-bandwidth gm1/cc and the second pole near gmo · cc / ((CL + cc) �
 
 The supply draws b · Iq + (1 − b) · Ipd, and the output current comes from vdd when
 it is sourced and returns to vss when it is sunk. The bias state b follows en
-through a first-order lag, tau_wake · db/dt + b = on(en), where on(en) is a smooth
-step at VDD/2. The tail current, gm1, the output stage and the quiescent current
+through a first-order lag, tau · db/dt + b = on(en), where on(en) is a smooth
+step at VDD/2 and tau is tau_wake while en is high. While en is low, tau is
+tau_sleep, 0.1 us, because the enable clamps every bias gate at once. That value is
+not read from a run. It only has to be short against the shortest power-down. In the
+eight enable cycles that doc/records.rst runs on the transistors, they take 4.5 to
+6 us to wake whatever the length of the power-down before. The tail current, gm1, the output stage and the quiescent current
 all scale with b, so the model wakes up as the bias network comes up, and with b
 at zero the output floats on its capacitance and a 1 TOhm leak. The inputs carry
 the pair's input capacitance cin, and ibias is a resistor that draws the 100 nA

@@ -30,6 +30,7 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
     parameter real ipd = 2e-9 from [0:inf);
     parameter real rbias = 5e6 from (0:inf);
     parameter real tau_wake = 2e-6 from (0:inf);
+    parameter real tau_sleep = 0.1e-6 from (0:inf);
     parameter real ven_width = 20e-3 from (0:inf);
     parameter real gfloat = 1e-12 from (0:inf);
 
@@ -41,9 +42,11 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
         vmid = 0.5 * (V(vdd) + V(vss));
 
         // bias state, a first-order lag behind en
+        // It falls with tau_sleep, because the enable clamps every bias gate at once,
+        // so a short power-down leaves no bias behind.
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / ven_width));
         I(bias) <+ V(bias) - on;
-        I(bias) <+ tau_wake * ddt(V(bias));
+        I(bias) <+ (on * tau_wake + (1 - on) * tau_sleep) * ddt(V(bias));
         state = max(V(bias), 0);
 
         // input pair: gm1 for small signals, the tail current when it slews

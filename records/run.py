@@ -19,6 +19,7 @@ import numpy as np
 
 from bomac_meas.benches import WAKE_BAND, check_log, follower as follower_error, noise as noise_figure
 from bomac_meas.errors import MeasureError
+from bomac_meas.model import compose
 from bomac_meas.transient import crossing_time
 from bomac_meas.wrdata import read_wrdata
 
@@ -27,7 +28,6 @@ from . import analysis
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bomac.toml"
 LIMITS = ROOT / "signoff" / "bomac.limits.toml"
-CELL_LINE = ".include $ROOT/spice/bomac.spice"
 MODEL_CELLS = [ROOT / "model" / "bomac.spice"]
 DOC = ROOT / "doc" / "records.rst"
 JOBS = 2
@@ -75,21 +75,6 @@ def limits():
 
 
 # Decks
-
-def compose(deck, cells, header):
-    """A deck with the corner's header after its title and the given cells in place
-    of the schematic include."""
-    lines = Path(deck).read_text().splitlines()
-    if CELL_LINE not in lines:
-        raise MeasureError(f"{deck} has no line '{CELL_LINE}'")
-    text = [lines[0], f".include {header}"]
-    for line in lines[1:]:
-        if line == CELL_LINE:
-            text += [f".include {cell}" for cell in cells]
-        else:
-            text.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(text) + "\n"
-
 
 def simulate(run, deck, cells, header, init, files=None):
     """Run one deck in a fresh folder, with extra files written beside it first."""

@@ -91,6 +91,7 @@ nets are in doc/layout.rst.
 | `make layout-plot` | writes doc/layout.png from the drawn core |
 | `make model` | compiles model/bomac.va with OpenVAF into build/model/bomac.osdi |
 | `make datasheet` | runs the datasheet's testbenches at the four corners, 50 mismatch samples at tt and the output current sweep into build/datasheet/ (about 7 minutes), then writes doc/datasheet_*.png and the generated tables of doc/datasheet.rst (outside CI) |
+| `make records` | runs the long records on the Verilog-A model (linearity, noise, enable cycles) with their checks on the transistors at tt and writes doc/records.rst (outside CI, about 15 minutes); it exits non-zero on a missed limit or a failed record |
 | `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI); it exits with signoff's status |
 | `make gmid` | sweeps the kit's MOS models into build/gmid/ and writes doc/gmid.png |
 | `python3 sizing/operating_point.py` | writes doc/operating_point.rst from a tt operating point |
@@ -134,6 +135,7 @@ inverters, so there is no RTL, logic testbench or digital flow.
 | signoff/ | bomac.toml (every row on the extracted core), bomac_core.toml (DRC, LVS, extraction, UGB), the locked limits and the pending list |
 | model/ | bomac.va, the Verilog-A model, and bomac.spice, which wraps it as the cell bomac (doc/model.rst) |
 | crossings/ | the configuration and report script of `make crossings` |
+| records/ | the long records on the model, run by `make records` (run.py, analysis.py and one deck per record), outside CI |
 | datasheet/ | plots.py and table.py, which write the datasheet's plots and tables from the runs of `make datasheet`, and the output current sweep (bomac_datasheet.toml, iout_sweep.sp), outside CI |
 | tests/faults/ | the planted faults, each a patch applied to a copy of the tree |
 | doc/ | datasheet and its plots, the model, floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |

@@ -262,11 +262,11 @@ must be caught by LVS.
      - LVS mismatch (bomac_core.toml).
 
 The faults' transistor figures come from ``signoff run signoff/bomac.toml -j 3
---out build/lead/final7``, which reports both caught, and from ``signoff sim
+--out build/lead/final9``, which reports both caught, and from ``signoff sim
 signoff/bomac.toml loop --corner C -j 2`` with and without the tail patch. The
 model's figures come from ``signoff sim signoff/bomac.toml model -j 3`` in a patched
 copy of the tree (build/lead/tailcopy, run folder build/lead/tailmodel) and from the
-model testbench of final7, all of 2026-12-25. At ff_1p32V_70C the patched transistors did
+model testbench of final9, all of 2026-12-25. At ff_1p32V_70C the patched transistors did
 not wake up within the wake testbench's 45 us record (0.394 V at its end, against
 0.4 V +- 4 mV), so the model testbench stopped there and printed nothing at that
 corner. The slip also cuts the DC gain by 6 to 9 dB and halves the slew rate

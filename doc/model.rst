@@ -100,7 +100,7 @@ Agreement
 ---------
 
 From the model testbench in ``signoff run signoff/bomac.toml -j 3 --out
-build/lead/final8`` of 2026-12-25, on the extracted core. The row model_ugb holds
+build/lead/final9`` of 2026-12-25, on the extracted core. The row model_ugb holds
 the model's unity-gain bandwidth within 15 % of the transistors' at every corner.
 
 Each cell gives the model's figure, then the transistors'. The unloaded DC gain and

@@ -25,7 +25,7 @@ wide-swing cascode bias network mirrors the 100 nA bench reference to every stag
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of `signoff run signoff/bomac.toml -j 3 --out build/lead/final7` of 2026-12-25.
+of `signoff run signoff/bomac.toml -j 3 --out build/lead/final9` of 2026-12-25.
 Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
 ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in
@@ -54,7 +54,7 @@ LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
 | Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | 0.77 | % | ff_1p32V_70C | model against extracted layout |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.79 | % | ff_1p32V_70C | model against extracted layout |
 | Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core2) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core2) |
 

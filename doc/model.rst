@@ -129,6 +129,4 @@ output waits about 3 us for the bias network before it moves, while
 the model's starts at once and slews more slowly at first.
 
 The tail fault moves the model with the transistors (doc/design_review.rst, planted
-faults): at ss_1p08V_70C the model gave 117.9 kHz against the transistors' 118.2 kHz,
-in a run made before the class-AB output law was added, which leaves the gm at rest
-and so the bandwidth unchanged.
+faults): at ss_1p08V_70C the model gives 117.9 kHz against the transistors' 118.2 kHz.

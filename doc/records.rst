@@ -5,7 +5,7 @@ Long records on the model
 
 Some behaviour of BOMAC needs records far longer than a transistor run in CI can afford: distortion over an FFT of 2^16 points, noise down to 0.1 Hz, and hundreds of enable cycles. We run these on the Verilog-A model (doc/model.rst), with the card that the model testbench derives from the extracted core at each locked corner, and check each record once against the transistors in a short run at tt.
 
-Every figure below comes from ``python3 -m records.run --out build/helper-r/records``, started on 2026-12-25 15:55 UTC, with its run folders under build/helper-r/records. The model cards come from ``signoff sim signoff/bomac.toml model -j 2 --out build/helper-r/records/model`` of that run, and the transistor testbenches at tt from ``signoff sim signoff/bomac.toml follower noise --corner tt -j 2 --out build/helper-r/records/transistors``. The run took 15 min with 2 simulations at a time.
+Every figure below comes from ``python3 -m records.run --out build/records``, started on 2026-12-25 16:18 UTC, with its run folders under build/records. The model cards come from ``signoff sim signoff/bomac.toml model -j 2 --out build/records/model`` of that run, and the transistor testbenches at tt from ``signoff sim signoff/bomac.toml follower noise --corner tt -j 2 --out build/records/transistors``. The run took 15 min with 2 simulations at a time.
 
 Linearity
 ---------
@@ -35,10 +35,10 @@ The output density is estimated by Welch's method with 10 s segments (Hann windo
 ============  ===============  =====================  ============  ==============  ========  =======
 Corner        White (nV/rtHz)  1/f at 1 Hz (nV/rtHz)  Corner (kHz)  Fit error (dB)  Worst at  Run (s)
 ============  ===============  =====================  ============  ==============  ========  =======
-tt            86.2             6742                   6.12          1.24            100 kHz   275
-ss_1p08V_0C   80.2             6631                   6.83          1.30            100 kHz   277
-ss_1p08V_70C  102.4            7565                   5.46          1.78            100 kHz   273
-ff_1p32V_70C  102.1            8261                   6.55          1.12            100 kHz   272
+tt            86.2             6742                   6.12          1.24            100 kHz   262
+ss_1p08V_0C   80.2             6631                   6.83          1.30            100 kHz   264
+ss_1p08V_70C  102.4            7565                   5.46          1.78            100 kHz   262
+ff_1p32V_70C  102.1            8261                   6.55          1.12            100 kHz   262
 ============  ===============  =====================  ============  ==============  ========  =======
 
 The fit error is the largest difference between the fit and the .noise input density over the fitted band. Run is the wall time of the model's record, the writing of its input file included.
@@ -47,18 +47,18 @@ The fit error is the largest difference between the fit and the .noise input den
 Corner        Frequency  .noise (nV/rtHz)  Record (nV/rtHz)  Difference (dB)  Draw (dB)  Fit (dB)  Rest (dB)  Bins x segments
 ============  =========  ================  ================  ===============  =========  ========  =========  ===============
 tt            0.1 Hz     21402.7           13294.3           -4.14            -4.10      -0.03     +0.00      1 x 3
-tt            1 Hz       6768.6            6996.4            +0.29            +0.32      -0.03     +0.00      7 x 3
+tt            1 Hz       6768.6            6996.3            +0.29            +0.32      -0.03     +0.00      7 x 3
 tt            1 kHz      229.0             229.8             +0.03            -0.01      +0.04     -0.00      7071 x 3
 tt            10 kHz     106.4             109.3             +0.24            +0.00      +0.24     -0.01      70711 x 3
 tt            100 kHz    98.6              77.7              -2.07            -0.00      -1.38     -0.69      707107 x 3
-ss_1p08V_0C   0.1 Hz     21057.0           21415.8           +0.15            +0.18      -0.04     +0.00      1 x 3
-ss_1p08V_0C   1 Hz       6659.2            7263.7            +0.75            +0.79      -0.04     -0.00      7 x 3
+ss_1p08V_0C   0.1 Hz     21057.0           21416.1           +0.15            +0.18      -0.04     +0.00      1 x 3
+ss_1p08V_0C   1 Hz       6659.2            7263.7            +0.75            +0.79      -0.04     +0.00      7 x 3
 ss_1p08V_0C   1 kHz      223.6             223.4             -0.01            -0.05      +0.04     +0.00      7071 x 3
 ss_1p08V_0C   10 kHz     101.0             103.8             +0.24            -0.01      +0.26     -0.01      70711 x 3
 ss_1p08V_0C   100 kHz    92.5              72.7              -2.09            -0.00      -1.44     -0.65      707107 x 3
-ss_1p08V_70C  0.1 Hz     24050.4           16992.4           -3.02            -2.97      -0.05     -0.00      1 x 3
-ss_1p08V_70C  1 Hz       7605.9            7139.8            -0.55            -0.50      -0.05     -0.00      7 x 3
-ss_1p08V_70C  1 kHz      258.5             259.1             +0.02            -0.04      +0.06     +0.00      7071 x 3
+ss_1p08V_70C  0.1 Hz     24050.4           16992.5           -3.02            -2.97      -0.05     -0.00      1 x 3
+ss_1p08V_70C  1 Hz       7605.9            7139.6            -0.55            -0.50      -0.05     -0.00      7 x 3
+ss_1p08V_70C  1 kHz      258.5             259.1             +0.02            -0.04      +0.06     -0.00      7071 x 3
 ss_1p08V_70C  10 kHz     122.5             127.2             +0.33            +0.01      +0.33     -0.01      70711 x 3
 ss_1p08V_70C  100 kHz    121.1             90.0              -2.58            +0.01      -1.94     -0.65      707107 x 3
 ff_1p32V_70C  0.1 Hz     26207.7           26225.6           +0.01            +0.04      -0.03     +0.00      1 x 3
@@ -85,7 +85,7 @@ Corner        Wakes  Worst wake (us)  Over 20 us  Steps  Worst step (us)  Unsett
 tt            500    7.04             0           1014   4.41             0          met
 ss_1p08V_0C   500    7.85             0           1014   3.54             0          met
 ss_1p08V_70C  500    8.09             0           1014   3.99             0          met
-ff_1p32V_70C  500    7.07             0           1014   5.33             0          met
+ff_1p32V_70C  500    7.30             0           1014   5.33             0          met
 ============  =====  ===============  ==========  =====  ===============  =========  ======
 
 Against the transistors
@@ -117,14 +117,14 @@ Cycle  Event  Off (us)  Level (V)  Transistors  Model  Difference
 0      step             0.509      1.85         1.84   -0.01
 0      step             0.460      1.13         1.21   +0.08
 0      step             0.240      2.60         2.83   +0.23
-1      wake   8.0       0.499      5.78         5.02   -0.76
+1      wake   8.0       0.499      5.78         5.65   -0.13
 1      step             0.152      3.63         3.97   +0.34
 1      step             0.478      3.72         3.86   +0.14
 2      wake   78.6      0.337      5.97         4.35   -1.62
 2      step             0.261      1.39         1.51   +0.12
 2      step             0.252      0.34         0.39   +0.06
 2      step             0.328      1.53         1.51   -0.01
-3      wake   20.4      0.371      4.57         2.96   -1.61
+3      wake   20.4      0.371      4.57         3.02   -1.54
 3      step             0.548      2.45         2.48   +0.02
 4      wake   77.0      0.399      6.04         4.43   -1.61
 4      step             0.236      2.13         2.31   +0.19
@@ -133,15 +133,15 @@ Cycle  Event  Off (us)  Level (V)  Transistors  Model  Difference
 5      step             0.164      0.00         0.00   +0.00
 5      step             0.356      2.54         2.61   +0.07
 5      step             0.336      0.67         0.73   +0.07
-6      wake   136.6     0.402      4.50         3.37   -1.13
+6      wake   136.6     0.402      4.50         3.37   -1.12
 6      step             0.349      1.17         1.26   +0.09
 6      step             0.249      1.60         1.74   +0.14
-7      wake   2.1       0.227      5.00         0.62   -4.38
+7      wake   2.1       0.227      5.00         2.51   -2.49
 7      step             0.427      2.62         2.69   +0.06
 7      step             0.230      2.41         2.62   +0.21
 =====  =====  ========  =========  ===========  =====  ==========
 
-Off is the power-down before a wake, and the first cycle's is the time from the start of the run with the output at 0 V. The model's wake-ups differ from the transistors' by -4.38 to -0.05 us and its steps by -0.01 to +0.34 us. Where the model wakes sooner, the enable-cycle record above is optimistic by as much.
+Off is the power-down before a wake, and the first cycle's is the time from the start of the run with the output at 0 V. The model's wake-ups differ from the transistors' by -2.49 to -0.05 us and its steps by -0.01 to +0.34 us. Where the model wakes sooner, the enable-cycle record above is optimistic by as much.
 
 Failures
 --------

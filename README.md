@@ -73,7 +73,10 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 figure as min, typ and max over the four corners with the crossings kept apart,
 the spread over 50 mismatch samples, the power-down current against the output
 voltage and the main curves, all made by `make datasheet`. The Verilog-A model,
-its equations and its agreement with the transistors are in doc/model.rst. The operating-point table
+its equations and its agreement with the transistors are in doc/model.rst, and the
+records too long for the transistors (THD over 2^16 points, noise down to 0.1 Hz,
+500 enable cycles at each corner) run on it by `make records` into
+doc/records.rst. The operating-point table
 (doc/operating_point.rst) and the crossings (doc/crossings.rst) name their own
 runs. The layout, its floorplan and the extracted capacitance of the sensitive
 nets are in doc/layout.rst.

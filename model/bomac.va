@@ -67,6 +67,8 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
 
         // output stage: a class-AB pair whose gm rises with its current from gmo at
         // rest, then ro, then the current it can give near each rail
+        // The sinh argument is bounded at 20 so that an overdriven gate node cannot
+        // overflow it.
         drive = 20 * tanh(-gmo * V(gate, vss) / (2 * iqo) / 20);
         iout_linear = state * (2 * iqo * sinh(drive) - (V(out) - vmid) / ro);
         headroom_up = max(V(vdd, out), 0);

@@ -71,9 +71,14 @@ def simulate(folder, name, bench, cells, header, flat=False):
         shutil.rmtree(run)
     run.mkdir(parents=True)
     (run / "deck.sp").write_text(compose(bench, cells, header, flat))
+    return run_deck(run)
+
+
+def run_deck(run, environment=None):
+    """Run deck.sp in the folder run with one ngspice, and check its log."""
     result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=run,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.PIPE, text=True)
+                            env=environment, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     if result.returncode != 0:
         raise MeasureError(f"{run}: ngspice exited with {result.returncode}: "
                            f"{result.stderr.strip()[-300:]}")

@@ -17,9 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bomac_meas.benches import WAKE_BAND, check_log, follower as follower_error, noise as noise_figure
+from bomac_meas.benches import WAKE_BAND, follower as follower_error, noise as noise_figure
 from bomac_meas.errors import MeasureError
-from bomac_meas.model import compose
+from bomac_meas.model import compose, run_deck
 from bomac_meas.transient import crossing_time
 from bomac_meas.wrdata import read_wrdata
 
@@ -87,15 +87,7 @@ def simulate(run, deck, cells, header, init, files=None):
             content(run / name)
         else:
             (run / name).write_text(content)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=run, env=environment,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.PIPE, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"{run}: ngspice exited with {result.returncode}: "
-                           f"{result.stderr.strip()[-300:]}")
-    check_log(run)
-    return run
+    return run_deck(run, dict(os.environ, SPICE_USERINIT_DIR=str(init)))
 
 
 @dataclass

@@ -88,7 +88,7 @@ nets are in doc/layout.rst.
 | Command | What it does |
 |---|---|
 | `make` | runs the follower testbench at tt and prints its figures |
-| `make check` | runs pytest, draws the core, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
+| `make check` | runs pytest, draws the core, compiles the model, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
 | `make gds` | draws the core into build/gds/bomac.gds (layout/bomac.py) |
 | `make rules` | our own LU.b and wide-line spacing measurements on the drawn core (layout/rules.py) |
 | `make layout-plot` | writes doc/layout.png from the drawn core |

@@ -72,6 +72,8 @@ DATASHEET_SWEEP_RUN := signoff sim datasheet/bomac_datasheet.toml iout_sweep -j 
 datasheet: venv gds model
 	mkdir -p $(DATASHEET)
 	rm -f $(DATASHEET)/*.command
+	git log -1 --format=%h -- layout spice benches > $(DATASHEET)/source.commit
+	git status --porcelain --untracked-files=no -- layout spice benches > $(DATASHEET)/source.changes
 	$(DATASHEET_CORNERS_RUN)
 	echo "$(DATASHEET_CORNERS_RUN)" > $(DATASHEET)/corners.command
 	$(DATASHEET_MISMATCH_RUN)

@@ -1,15 +1,4 @@
-"""Parameters of the BOMAC model from figures of the transistor runs.
-
-The model is a two-stage amplifier whose compensation current returns through
-the cascodes to the gate node (model/bomac.va). In the unity-gain loop with a
-load CL its loop gain is
-
-    T(s) = gm1 gmo r1 ro / (1 + s b1 + s^2 b2)
-    b1 = r1 ro (gmo cc + g1 (CL + cc) + go c1),   b2 = r1 ro (CL + cc) c1
-
-with g1 = 1/r1 and go = 1/ro, so the dominant pole is near 1/(r1 ro gmo cc), the
-gain-bandwidth is gm1/cc and the second pole is near gmo cc/((CL + cc) c1).
-"""
+"""Parameters of the BOMAC model from the transistors' runs (equations in doc/model.rst)."""
 
 import math
 

@@ -1,10 +1,4 @@
-"""Model testbench: the transistors' block runs, the model card they give, and the
-model in the same loop.
-
-Run by signoff as a command testbench, once for each corner:
-
-    python3 -m bomac_meas.model --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST
-"""
+"""Model testbench: the transistors' block runs, the model card, the model in the same loop."""
 
 import argparse
 import json
@@ -229,10 +223,12 @@ def run_bench(folder, header, netlist):
 
     model = {"ugb_khz": model_loop["ugb_khz"], "a0_db": model_loop["a0_db"],
              "pm_deg": model_loop["pm_unloaded_deg"], "slew_v_per_us": model_tran["slew_v_per_us"],
-             "idd_ua": model_tran["idd_ua"], "wake_us": model_tran["wake_us"]}
+             "idd_ua": model_tran["idd_ua"], "ipd_na": model_tran["ipd_na"],
+             "wake_us": model_tran["wake_us"]}
     transistors = {"ugb_khz": transistor_loop["ugb_khz"], "a0_db": transistor_loop["a0_db"],
                    "pm_deg": transistor_loop["pm_unloaded_deg"], "slew_v_per_us": tran["slew_v_per_us"],
-                   "idd_ua": tran["idd_ua"], "wake_us": transistor_wake["wake_us"]}
+                   "idd_ua": tran["idd_ua"], "ipd_na": tran["ipd_na"],
+                   "wake_us": transistor_wake["wake_us"]}
 
     # DC gain with 20 kOhm to VDD/2, out at 0.15 V and at VDD - 0.65 V
     for state, name in ((1, "a0_sink_db"), (2, "a0_source_db")):

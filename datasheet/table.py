@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -27,9 +26,10 @@ CHARACTERISTICS = [
     ("Power-down supply current", "en low, output forced from 0 V to VDD, worst point",
      ("row", "idd_powerdown")),
     ("Unity-gain bandwidth", "follower at 0.4 V, 20 pF", ("row", "ugb")),
-    ("Phase margin", "follower at 0.4 V, 5 to 30 pF", ("row", "phase_margin")),
-    ("Gain margin", "follower at 0.4 V, 5 to 30 pF, worst -180 deg crossing",
-     ("row", "gain_margin")),
+    ("Phase margin", "follower, worst of out at 0.4 V unloaded and at 0.15 V and VDD - 0.65 V "
+     "with 20 kOhm to VDD/2, 5 to 30 pF", ("row", "phase_margin")),
+    ("Gain margin", "follower, worst of the same three states, 5 to 30 pF, worst -180 deg "
+     "crossing", ("row", "gain_margin")),
     ("Phase margin, resistive load", "out at 0.15 V and VDD - 0.65 V, 20 kOhm to VDD/2, "
      "5 to 30 pF", ("row", "phase_margin_20k")),
     ("Gain margin, resistive load", "out at 0.15 V and VDD - 0.65 V, 20 kOhm to VDD/2, "
@@ -310,16 +310,16 @@ def crossings():
 
 # Runs
 
-def provenance():
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RunError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    paths = ["layout", "spice", "benches"]
-    commit = git("log", "-1", "--format=%h", "--", *paths)
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", *paths)
+def provenance(root):
+    """The commit of the sources that the runs simulated, as make datasheet wrote it
+    before the runs, and whether those sources had uncommitted changes then."""
+    files = [Path(root) / name for name in ("source.commit", "source.changes")]
+    try:
+        commit, changed = (path.read_text().strip() for path in files)
+    except OSError as error:
+        raise RunError(f"{error} (run make datasheet)") from None
+    if not commit:
+        raise RunError(f"{files[0]}: empty")
     return commit, bool(changed)
 
 
@@ -358,8 +358,8 @@ def list_table(header, lines, widths):
     return "\n".join(out)
 
 
-def blocks(runs, corners):
-    commit, changed = provenance()
+def blocks(runs, corners, root):
+    commit, changed = provenance(root)
     state = ", with uncommitted changes to those files" if changed else ""
     names = ", ".join(corner["name"] for corner in corners)
     loads = sorted({load for row in spec_rows().values()
@@ -371,7 +371,8 @@ def blocks(runs, corners):
         "runs": "\n\n".join([
             f"Every figure below comes from these runs, on the core "
             f"extracted from the layout of commit {commit} (the last commit to change "
-            f"layout/, spice/ or benches/){state}. This block is written by {GENERATOR}.",
+            f"layout/, spice/ or benches/ when the runs were made){state}. This block is "
+            f"written by {GENERATOR}.",
             runs_table(runs)]),
         "characteristics": "\n\n".join([
             f"Written by {GENERATOR} from spec/values.csv of each run and, for the offset "
@@ -435,7 +436,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         runs = open_runs(arguments.runs)
-        fill(arguments.document, blocks(runs, locked_corners()))
+        fill(arguments.document, blocks(runs, locked_corners(), arguments.runs))
     except ERRORS as error:
         print(f"datasheet table: {error}", file=sys.stderr)
         return 1

@@ -261,14 +261,18 @@ must be caught by LVS.
      - lvs
      - LVS mismatch (bomac_core.toml).
 
-The faults' transistor figures come from ``signoff run signoff/bomac.toml -j 3
---out build/lead/final9``, which reports both caught, and from ``signoff sim
-signoff/bomac.toml loop --corner C -j 2`` with and without the tail patch. The
-model's figures come from ``signoff sim signoff/bomac.toml model -j 3 --out
-build/lead/tailmodel`` in a patched copy of the tree (build/lead/tailcopy, at commit
-cf60a42 with the patch applied) and from the model testbench of final9, all of
-2026-12-25. At ff_1p32V_70C the patched transistors did
-not wake up within the wake testbench's 45 us record (0.394 V at its end, against
-0.4 V +- 4 mV), so the model testbench stopped there and printed nothing at that
-corner. The slip also cuts the DC gain by 6 to 9 dB and halves the slew rate
-(0.054 against 0.109 V/us at tt).
+The faults' transistor figures come from ``signoff run signoff/bomac.toml -j 3 --out
+build/lead/final9``, which reports both caught (the tail fault's figures at every
+corner are in its folder build/lead/final9/faults/tail), and the unfaulted figures
+from the same run. The model's figures come from ``signoff sim signoff/bomac.toml
+model -j 3 --out build/lead/tailmodel`` in a patched copy of the tree
+(build/lead/tailcopy, at commit cf60a42 with the patch applied) and from the model
+testbench of final9. In copies of the tree with each patch applied
+(build/lead/lvs_compensation and build/lead/lvs_tail), the layout script and
+``signoff extract signoff/bomac_core.toml`` matched the patched layout to the
+patched schematic, so LVS passes and the extracted core carries the slip (X7 on gn,
+and six tail fingers against twelve). All of these runs are of 2026-12-25. At
+ff_1p32V_70C the patched transistors did not wake up within the wake testbench's 45
+us record (0.394 V at its end, against 0.4 V +- 4 mV), so the model testbench
+stopped there and printed nothing at that corner. The slip also cuts the DC gain by
+6 to 9 dB and halves the slew rate (0.054 against 0.109 V/us at tt).

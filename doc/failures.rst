@@ -60,6 +60,10 @@ completes, or on a transient operating point.
 Stretch rows
 ------------
 
+The figures in this section come from the loop and noise testbenches on the
+schematic netlists of the time. The extracted core's present figures, and the
+run that made them, are in signoff/pending.
+
 **Open-loop DC gain (stretch, 90 dB).** The first cut gave 85.6 dB at tt
 (loop bench, 20 pF, measured from 0.01 Hz). Three attempts followed:
 

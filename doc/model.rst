@@ -30,10 +30,10 @@ voltage into
 
 Its gm is gmo at rest and rises as sqrt(1 + (iout / 2·Iqo)²) with the load current,
 which is the model's main nonlinearity in the follower. The current is limited
-on each side to b · Imax · (1 − exp(−headroom / Vknee)), where the headroom
-is the distance from out to the rail it drives towards. That one expression gives
-both the current limits and the output swing. In the unity-gain loop with a load CL
-this is a two-pole loop gain
+softly, through a tanh, on each side to b · Imax · (1 − exp(−headroom / Vknee)),
+where the headroom is the distance from out to the rail it drives towards. That one
+expression gives both the current limits and the output swing. In the unity-gain
+loop with a load CL this is a two-pole loop gain
 
     T(s) = gm1 · r1 · gmo · ro / (1 + s·b1 + s²·b2)
     b1 = r1 · ro · (gmo · cc + (CL + cc) / r1 + c1 / ro)
@@ -43,16 +43,16 @@ with the gain-bandwidth gm1/cc and the second pole near gmo · cc / ((CL + cc) �
 
 The supply draws b · Iq + (1 − b) · Ipd, and the output current comes from vdd when
 it is sourced and returns to vss when it is sunk. The bias state b follows en
-through a first-order lag, tau · db/dt + b = on(en), where on(en) is a smooth
-step at VDD/2 and tau is tau_wake while en is high. While en is low, tau is
-tau_sleep, 0.1 us, because the enable clamps every bias gate at once. That value is
-not read from a run. It only has to be short against the shortest power-down. In the
-eight enable cycles that doc/records.rst runs on the transistors, they take 4.5 to
-6 us to wake whatever the length of the power-down before. The tail current, gm1, the output stage and the quiescent current
-all scale with b, so the model wakes up as the bias network comes up, and with b
-at zero the output floats on its capacitance and a 1 TOhm leak. The inputs carry
-the pair's input capacitance cin, and ibias is a resistor that draws the 100 nA
-reference at its measured voltage.
+through a first-order lag, tau · db/dt + b = on(en), where on(en) is a smooth step
+at VDD/2 and tau is tau_wake while en is high. While en is low, tau is tau_sleep,
+0.1 us, because the enable clamps every bias gate at once. In the eight enable
+cycles that doc/records.rst runs on the transistors, they take 4.5 to 6 us to wake
+whatever the length of the power-down before, and the model wakes 1.1 to 2.5 us
+sooner than they do after a power-down. The tail current, gm1, the output stage and
+the quiescent current all scale with b, so the model wakes up as the bias network
+comes up, and with b at zero the output floats on its capacitance and a 1 TOhm leak.
+The inputs carry the pair's input capacitance cin, and ibias is a resistor that
+draws the 100 nA reference at its measured voltage.
 
 The model has no offset, no noise and no temperature term. Its parameters are taken
 at each corner instead, and the records add the transistors' noise with a seeded
@@ -63,7 +63,12 @@ Parameters from the transistors
 
 The model testbench (``model`` in signoff/bomac.toml, bomac_meas/model.py) runs the
 transistor circuit at each corner, on the extracted core, and reads every parameter
-from those runs. Nothing is typed in or kept between runs.
+from those runs, and nothing is kept between runs. A few values are typed into
+model/bomac.va instead, because no block run shows them or they only keep the
+equations well behaved: tau_sleep (0.1 us), the 20 mV width of the enable's step
+(ven_width), the 1 TOhm leak on the floating output (gfloat), and a bound of 20 on
+the sinh argument of the output stage, which only an overdriven gate node reaches.
+The MIM capacitors' fringe, 40 aF per um of edge, is the kit's constant.
 
 =================  ==========================================  =====================================
 Parameter          Run                                         Reading
@@ -76,8 +81,8 @@ gmo, ro            model_stage, v(out)/v(gp) in the loop       the stage gain at
 gm1, r1, c1        from A0, p1, p2, gmo, ro, CL and cc         the loop-gain equations above
 Iqo                loop testbench, out at 0.15 V sinking       the rise of gmo that the DC gain
                    into 20 kOhm to VDD/2                       with the load implies
-cc                 the netlist's two MIM capacitors on out     area and fringe at the corner's
-                                                               density
+cc                 the netlist's two MIM capacitors on out     the corner's area density and the
+                                                               kit's fringe
 cin                model_stage, current into inn               susceptance at 10 kHz
 Islew up, down     model_tran, 0.25 V steps                    20 to 80 % slope times cc
 Imax, Vknee        model_stage, out held 0.15 V and 0.3 V      the exponential knee through both
@@ -103,9 +108,15 @@ From the model testbench in ``signoff run signoff/bomac.toml -j 3 --out
 build/lead/final9`` of 2026-12-25, on the extracted core. The row model_ugb holds
 the model's unity-gain bandwidth within 15 % of the transistors' at every corner.
 
-Each cell gives the model's figure, then the transistors'. The unloaded DC gain and
-Iq are parameters taken over unchanged, so they agree by construction (82.7 dB and
-5.33 uA at tt). The others come out of the model's own runs. A0 sink and A0 source
+The close agreement on UGB is partly built in. A0 and p1 are carried over from the
+transistors, so the gain-bandwidth A0 · p1 is too, and the row mainly checks the
+fit, the Verilog-A and how much the poles lumped into p2 move the unity crossing.
+
+Each cell gives the model's figure, then the transistors'. The unloaded DC gain,
+Iq and the power-down current are parameters taken over unchanged, so they agree
+by construction (82.7 dB, 5.33 uA and 0.60 nA at tt, the last in build/lead/model7,
+after the model's split of the output current between the rails was made to leak
+0.5 pA instead of the 0.5 nA that final9's model still drew). The others come out of the model's own runs. A0 sink and A0 source
 are the loop testbench's DC gains with 20 kOhm to VDD/2 and the output at 0.15 V
 and at VDD - 0.65 V.
 
@@ -120,9 +131,10 @@ ff_1p32V_70C  282.9 / 280.7  0.79       82.4 / 80.4  0.105 / 0.114  6.39 / 7.26 
 
 The two-pole fit puts every pole above p2 into p2, so the model's phase margin is up
 to 2 deg high, and it has no gain margin (its phase never reaches -180 deg). Its slew
-rate is 6 to 9 % low because the tanh has not fully saturated between 20 and 80 % of
-a 0.25 V step. The model's gain with the load follows the transistors' within
-0.4 dB at 0.15 V, where Iqo is read, but is 1.3 to 5 dB low at VDD - 0.65 V. The
+rate is 5 to 8 % low. Islew is read from the transistors' slope between 20 and 80 %
+of a 0.25 V step, where their pair has not fully switched either, and the model's
+tanh then slows the same span a second time. The model's gain with the load follows the transistors' within
+0.4 dB at 0.15 V, where Iqo is read, but is 1.2 to 5.0 dB low at VDD - 0.65 V. The
 model has no term for the input level, and the cause of that difference has not been
 traced. The lag reproduces the wake-up within 0.9 us, although the transistors'
 output waits about 3 us for the bias network before it moves, while

@@ -21,7 +21,7 @@ ss_1p08V_70C  0.15 to 0.43  -77.7     0.013    1.01        5           met
 ff_1p32V_70C  0.15 to 0.67  -68.5     0.038    1.81        5           met
 ============  ============  ========  =======  ==========  ==========  ======
 
-The source's own THD through the same interpolation and FFT is at most -325 dB, and the largest bin of the output between the harmonics is at most -272 dB below the fundamental, so the figures above are well clear of the method's floor.
+The source's own THD through the same interpolation and FFT is at most -325 dB, and the largest bin of the output between the harmonics is at most -272 dB below the fundamental, so the interpolation and the FFT add nothing that shows. This does not bound the simulator's own time-step error, which is periodic and would fall on the harmonics.
 
 Noise
 -----
@@ -30,7 +30,7 @@ The model has no noise of its own, so the record puts the transistors' input noi
 
 ngspice's trnoise source gives a different sequence on every run here, whatever rndseed, setseed or the seed option say, and trrandom, which does follow the seed option, has no 1/f part, so the record uses neither. The runner draws the noise itself with numpy's generator from a fixed seed, shapes it to the fit by FFT, and feeds it to the model through an XSPICE filesource as samples 1 us apart joined by straight lines. The joining filters the density by sinc⁴, which the runner undoes before writing the file. The record is 20 s long after 10 ms, with a transient step of 1 us and trapezoidal integration.
 
-The output density is estimated by Welch's method with 10 s segments (Hann window, 50 % overlap, a straight line removed from each), so its lowest bin is at 0.1 Hz. Each figure below is the mean over the bins within half an octave of the frequency of the record's ratio to the .noise output density, and the table gives the record's density as that ratio times the .noise figure. With few bins, as at 0.1 Hz and 1 Hz, the mean scatters by one to a few dB from run to run.
+The output density is estimated by Welch's method with 10 s segments (Hann window, 50 % overlap, a straight line removed from each), so its lowest bin is at 0.1 Hz. Each figure below is the mean over the bins within half an octave of the frequency of the record's ratio to the .noise output density, and the table gives the record's density as that ratio times the .noise figure. With few bins, as at 0.1 Hz and 1 Hz, the mean scatters by one to a few dB from one seed to another.
 
 ============  ===============  =====================  ============  ==============  ========  =======
 Corner        White (nV/rtHz)  1/f at 1 Hz (nV/rtHz)  Corner (kHz)  Fit error (dB)  Worst at  Run (s)

@@ -81,7 +81,7 @@ module bomac_va(vdd, vss, inp, inn, out, ibias, en);
             iout = isink_now * tanh(iout_linear / isink_now);
 
         // the output current comes from vdd when sourced and goes to vss when sunk
-        isupply = 0.5 * (iout + sqrt(iout * iout + 1e-18));
+        isupply = 0.5 * (iout + sqrt(iout * iout + 1e-24));
         I(vdd, out) <+ isupply;
         I(out, vss) <+ isupply - iout;
         I(out, vss) <+ gfloat * (V(out) - vmid);

@@ -397,6 +397,9 @@ def run_all(out, reuse_model):
             return key, function(*arguments), None, time.monotonic() - started
         except (MeasureError, OSError) as error:
             return key, None, f"{key[0]} at {key[1]}: {error}", time.monotonic() - started
+        except Exception as error:  # a crash is written down as a failure, never dropped
+            return (key, None, f"{key[0]} at {key[1]}: {type(error).__name__}: {error}",
+                    time.monotonic() - started)
 
     results = {}
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -475,7 +478,8 @@ def write_doc(path, summary, run, config, misses):
         "each record once against the transistors in a short run at tt.", "",
         f"Every figure below comes from ``{run['command']}``, started on {run['date']}, with its "
         f"run folders under {run['folder']}. The model cards come from "
-        f"``signoff sim {CONFIG} model -j {JOBS} --out {run['folder']}/model`` of that run, and the "
+        f"``signoff sim {CONFIG} model -j {JOBS} --out {run['folder']}/model`` "
+        f"{'of an earlier run, reused' if run.get('reuse_model') else 'of that run'}, and the "
         f"transistor testbenches at tt from ``signoff sim {CONFIG} follower noise --corner tt "
         f"-j {JOBS} --out {run['folder']}/transistors``."]
     if "minutes" in run:
@@ -509,7 +513,9 @@ def write_doc(path, summary, run, config, misses):
             f"The source's own THD through the same interpolation and FFT is at most "
             f"{max(item['source_thd_db'] for item in floors):.0f} dB, and the largest bin of the "
             f"output between the harmonics is at most {max(item['floor_db'] for item in floors):.0f} dB "
-            "below the fundamental, so the figures above are well clear of the method's floor.", ""]
+            "below the fundamental, so the interpolation and the FFT add nothing that shows. This "
+            "does not bound the simulator's own time-step error, which is periodic and would fall "
+            "on the harmonics.", ""]
 
     # noise
     out += ["Noise", "-----", "",
@@ -531,7 +537,7 @@ def write_doc(path, summary, run, config, misses):
             "at 0.1 Hz. Each figure below is the mean over the bins within half an octave of the "
             "frequency of the record's ratio to the .noise output density, and the table gives the "
             "record's density as that ratio times the .noise figure. With few bins, as at 0.1 Hz "
-            "and 1 Hz, the mean scatters by one to a few dB from run to run.", ""]
+            "and 1 Hz, the mean scatters by one to a few dB from one seed to another.", ""]
     rows = []
     for name in corners:
         figures = results.get(("noise", name))
@@ -715,7 +721,7 @@ def main(argv):
     else:
         run = {"command": "python3 -m records.run " + " ".join(shlex.quote(a) for a in argv),
                "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-               "folder": os.path.relpath(args.out.resolve(), ROOT)}
+               "folder": os.path.relpath(args.out.resolve(), ROOT), "reuse_model": args.reuse_model}
         started = time.monotonic()
         summary = run_all(args.out, args.reuse_model)
         run["minutes"] = (time.monotonic() - started) / 60

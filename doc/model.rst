@@ -140,5 +140,10 @@ traced. The lag reproduces the wake-up within 0.9 us, although the transistors'
 output waits about 3 us for the bias network before it moves, while
 the model's starts at once and slews more slowly at first.
 
+The knee is read at 0.15 V and 0.3 V from each rail, so away from the rails the
+model's current limit is too high. At tt it gives 607 uA of full source current,
+where the transistors' output current sweep (doc/datasheet.rst) levels off near
+400 uA. No record drives the output that hard.
+
 The tail fault moves the model with the transistors (doc/design_review.rst, planted
 faults): at ss_1p08V_70C the model gives 117.9 kHz against the transistors' 118.2 kHz.

@@ -193,6 +193,8 @@ def write_card(path, values):
 def run_bench(folder, header, netlist):
     vdd = corner_vdd()
     folder = Path(folder)
+    for old in (folder / CARD, folder / "parameters.json"):
+        old.unlink(missing_ok=True)
     cells = [str(Path(netlist).resolve())]
     flat = is_flat(netlist)
 

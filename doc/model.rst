@@ -47,7 +47,7 @@ through a first-order lag, tau · db/dt + b = on(en), where on(en) is a smooth s
 at VDD/2 and tau is tau_wake while en is high. While en is low, tau is tau_sleep,
 0.1 us, because the enable clamps every bias gate at once. In the eight enable
 cycles that doc/records.rst runs on the transistors, they take 4.5 to 6 us to wake
-whatever the length of the power-down before, and the model wakes 1.1 to 2.5 us
+whatever the length of the power-down before, and the model wakes 0.1 to 2.5 us
 sooner than they do after a power-down. The tail current, gm1, the output stage and
 the quiescent current all scale with b, so the model wakes up as the bias network
 comes up, and with b at zero the output floats on its capacitance and a 1 TOhm leak.

@@ -456,6 +456,19 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def corner_table(header, corners, results, kind, cells):
+    """A table with one row a corner, from cells(figures) of each record of this kind,
+    and 'failed' where the record gave none."""
+    rows = []
+    for name in corners:
+        figures = results.get((kind, name))
+        if figures is None:
+            rows.append([name, "failed"] + [""] * (len(header) - 2))
+        else:
+            rows.append([name] + cells(figures))
+    return table(header, rows)
+
+
 def number(value, digits):
     return "none" if value is None else f"{value:.{digits}f}"
 
@@ -495,18 +508,14 @@ def write_doc(path, summary, run, config, misses):
             "deck limits the transient step to 50 ns. THD sums harmonics 2 to 10. The error is "
             "the largest difference between out and the source over the same 16 periods, at the "
             "simulator's own points.", ""]
-    rows = []
-    for name in corners:
-        figures = results.get(("linearity", name))
-        if figures is None:
-            rows.append([name, "failed", "", "", "", "", ""])
-            continue
+    def linearity_cells(figures):
         verdict = "met" if figures["error_mv"] <= config["error_mv"] else "missed"
-        rows.append([name, f"{figures['low']:.2f} to {figures['high']:.2f}", f"{figures['thd_db']:.1f}",
-                     f"{figures['thd_pct']:.2g}", f"{figures['error_mv']:.2f}",
-                     f"{config['error_mv']:g}", verdict])
-    out += [table(["Corner", "Input (V)", "THD (dB)", "THD (%)", "Error (mV)", "Limit (mV)", "Result"],
-                  rows), ""]
+        return [f"{figures['low']:.2f} to {figures['high']:.2f}", f"{figures['thd_db']:.1f}",
+                f"{figures['thd_pct']:.2g}", f"{figures['error_mv']:.2f}",
+                f"{config['error_mv']:g}", verdict]
+
+    out += [corner_table(["Corner", "Input (V)", "THD (dB)", "THD (%)", "Error (mV)", "Limit (mV)",
+                          "Result"], corners, results, "linearity", linearity_cells), ""]
     floors = [results[("linearity", name)] for name in corners if ("linearity", name) in results]
     if floors:
         out += [
@@ -538,17 +547,13 @@ def write_doc(path, summary, run, config, misses):
             "frequency of the record's ratio to the .noise output density, and the table gives the "
             "record's density as that ratio times the .noise figure. With few bins, as at 0.1 Hz "
             "and 1 Hz, the mean scatters by one to a few dB from one seed to another.", ""]
-    rows = []
-    for name in corners:
-        figures = results.get(("noise", name))
-        if figures is None:
-            rows.append([name, "failed", "", "", "", "", ""])
-            continue
-        rows.append([name, f"{figures['white_nv']:.1f}", f"{figures['flicker_nv']:.0f}",
-                     f"{figures['corner_hz'] / 1e3:.2f}", f"{figures['fit_error_db']:.2f}",
-                     frequency_text(figures["fit_worst_hz"]), f"{figures['seconds']:.0f}"])
-    out += [table(["Corner", "White (nV/rtHz)", "1/f at 1 Hz (nV/rtHz)", "Corner (kHz)",
-                   "Fit error (dB)", "Worst at", "Run (s)"], rows), ""]
+    out += [corner_table(["Corner", "White (nV/rtHz)", "1/f at 1 Hz (nV/rtHz)", "Corner (kHz)",
+                          "Fit error (dB)", "Worst at", "Run (s)"], corners, results, "noise",
+                         lambda figures: [f"{figures['white_nv']:.1f}", f"{figures['flicker_nv']:.0f}",
+                                          f"{figures['corner_hz'] / 1e3:.2f}",
+                                          f"{figures['fit_error_db']:.2f}",
+                                          frequency_text(figures["fit_worst_hz"]),
+                                          f"{figures['seconds']:.0f}"]), ""]
     out += ["The fit error is the largest difference between the fit and the .noise input "
             "density over the fitted band. Run is the wall time of the model's record, the "
             "writing of its input file included.", ""]
@@ -601,19 +606,16 @@ def write_doc(path, summary, run, config, misses):
             "settling row for input steps, so a step counts as a miss when the output is not "
             f"within {config['error_mv']:g} mV of its input, the follower error limit, by the next "
             "step. The step column gives the longest time to enter that band for good.", ""]
-    rows = []
-    for name in corners:
-        events = results.get(("cycles", name))
-        if events is None:
-            rows.append([name, "failed", "", "", "", "", "", ""])
-            continue
+    def cycle_cells(events):
         cycle_summary = summarize_cycles(events, config["wake_us"])
         verdict = "met" if not (cycle_summary["late"] or cycle_summary["unsettled"]) else "missed"
-        rows.append([name, cycle_summary["cycles"], number(cycle_summary["worst_wake_us"], 2),
-                     len(cycle_summary["late"]), cycle_summary["steps"],
-                     number(cycle_summary["worst_step_us"], 2), len(cycle_summary["unsettled"]), verdict])
-    out += [table(["Corner", "Wakes", "Worst wake (us)", "Over 20 us", "Steps", "Worst step (us)",
-                   "Unsettled", "Result"], rows), ""]
+        return [cycle_summary["cycles"], number(cycle_summary["worst_wake_us"], 2),
+                len(cycle_summary["late"]), cycle_summary["steps"],
+                number(cycle_summary["worst_step_us"], 2), len(cycle_summary["unsettled"]), verdict]
+
+    out += [corner_table(["Corner", "Wakes", "Worst wake (us)", "Over 20 us", "Steps",
+                          "Worst step (us)", "Unsettled", "Result"], corners, results, "cycles",
+                         cycle_cells), ""]
 
     # transistors
     out += ["Against the transistors", "-----------------------", "",

@@ -30,7 +30,7 @@ Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
 ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in
 LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
-(`signoff run signoff/bomac_core.toml -j 5 --out build/lead/core2`). Its area is
+(`signoff run signoff/bomac_core.toml -j 4 --out build/lead/core3`). Its area is
 23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
 
 | Row | Limit | Worst | Unit | Where | From |
@@ -55,8 +55,8 @@ LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
 | Verilog-A model against the transistors, UGB error | at most 15 | 0.79 | % | ff_1p32V_70C | model against extracted layout |
-| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core2) |
-| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core2) |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core3) |
+| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core3) |
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
 at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and

@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: follower
 
-follower: venv gds
+follower: venv gds model
 	signoff sim signoff/bomac.toml follower --corner tt
 
 check: test signoff

@@ -24,6 +24,16 @@ BIAS_BAND = 1e-3
 BIAS_NODES = ["v(ibias)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)",
               "v(xdut.xclassab.vabp)", "v(xdut.xclassab.vabn)"]
 
+# en_level staircase: 25 levels of 30 us, then the ramps up and down
+LEVEL_TIME = 30e-6
+LEVEL_COUNT = 25
+LEVEL_WINDOW = 10e-6
+LEVEL_SAMPLES = 50
+RAMP_UP = (750e-6, 880e-6)
+RAMP_DOWN = (880e-6, 1000e-6)
+RAMP_WINDOW = 2e-6
+RAMP_SAMPLES = 1000
+
 
 def check_log(folder):
     log = Path(folder) / "run.log"
@@ -79,6 +89,18 @@ def mean_over(t, v, start, stop):
     if keep.sum() < 2:
         raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def worst_running_mean(t, v, start, stop, width):
+    """Largest mean of v over any window of the given width between start and stop."""
+    keep = (t >= start) & (t <= stop)
+    t, v = t[keep], v[keep]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    begins = t[t <= t[-1] - width]
+    if begins.size == 0:
+        raise MeasureError(f"no {width:g} s window between {start:g} and {stop:g} s")
+    means = (np.interp(begins + width, t, charge) - np.interp(begins, t, charge)) / width
+    return float(means.max())
 
 
 # Benches
@@ -166,6 +188,53 @@ def wake(folder):
     return figures
 
 
+def ramp_threshold(t, en, en_i, level, direction, window):
+    """en where en_i crosses level, which it must do exactly once inside the window."""
+    start, stop = window
+    inside = (t >= start) & (t <= stop)
+    crossings = np.count_nonzero(np.diff(en_i[inside] >= level))
+    if crossings != 1:
+        raise MeasureError(f"en_i crosses {level:g} V {crossings} times between "
+                           f"{start * 1e6:g} and {stop * 1e6:g} us, not once")
+    time = crossing_time(t, en_i, level, direction, start)
+    if time > stop:
+        raise MeasureError(f"en_i crosses {level:g} V the wrong way between "
+                           f"{start * 1e6:g} and {stop * 1e6:g} us")
+    return float(np.interp(time, t, en))
+
+
+def en_level(folder):
+    path = Path(folder) / "en_level.txt"
+    data = read_wrdata(path, ["vdd#branch"])
+    data.update(probes(data, path, ["v(en)", "v(xdut.en_i)"]))
+    t = data["time"]
+    require_length(t, RAMP_DOWN[1])
+    idd = -data["vdd#branch"]
+
+    # Worst of each level's mean over its last 10 us and of a 2 us running mean on the
+    # ramps, which spreads the few pC drawn at each en_i edge instead of reading its
+    # peak as a held level.
+    settled = []
+    for level in range(LEVEL_COUNT):
+        stop = (level + 1) * LEVEL_TIME
+        samples = np.count_nonzero((t >= stop - LEVEL_WINDOW) & (t <= stop))
+        if samples < LEVEL_SAMPLES:
+            raise MeasureError(f"level {level + 1} holds {samples} samples in its last "
+                               f"{LEVEL_WINDOW * 1e6:g} us, fewer than {LEVEL_SAMPLES}")
+        settled.append(mean_over(t, idd, stop - LEVEL_WINDOW, stop))
+    samples = np.count_nonzero((t >= RAMP_UP[0]) & (t <= RAMP_DOWN[1]))
+    if samples < RAMP_SAMPLES:
+        raise MeasureError(f"the ramps hold {samples} samples, fewer than {RAMP_SAMPLES}")
+    ramps = worst_running_mean(t, idd, RAMP_UP[0], RAMP_DOWN[1], RAMP_WINDOW)
+    worst = max(max(settled), ramps)
+
+    half = corner_vdd() / 2
+    vih = ramp_threshold(t, data["v(en)"], data["v(xdut.en_i)"], half, "rising", RAMP_UP)
+    vil = ramp_threshold(t, data["v(en)"], data["v(xdut.en_i)"], half, "falling", RAMP_DOWN)
+    return {"idd_max_ua": worst * 1e6, "vih_v": vih, "vil_v": vil,
+            "hysteresis_mv": (vih - vil) * 1e3}
+
+
 def offset(folder):
     data = read_wrdata(Path(folder) / "offset.txt", ["v(out)", "v(inp)"])
     return {"vos_mv": mean_offset(data["v(out)"], data["v(inp)"]) * 1e3}
@@ -202,5 +271,5 @@ def noise(folder):
     return {"vn_nv": float(density) * 1e9}
 
 
-BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "offset": offset,
-           "follower": follower, "icmr": icmr, "noise": noise}
+BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "en_level": en_level,
+           "offset": offset, "follower": follower, "icmr": icmr, "noise": noise}

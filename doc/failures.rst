@@ -248,3 +248,40 @@ faults at the same time, and the kit's PCell library writes and deletes fixed fi
 names in the temp folder, so one build deleted a file that the other was reading
 (``/tmp/ptap1_code_pre.py``, build/lead/final8). layout/bomac.py now gives each
 build a temp folder of its own.
+
+Enable input
+------------
+
+**A mid-level en drew up to 13.8 uA.** The first enable was two plain inverters,
+so with en near mid-supply the first one conducted through both devices and left
+en_i and enb_i part way, which turned the amplifier partly on. The en_level bench
+on that enable read 9.77 uA with en held at 0.66 V at ff_1p32V_70C, 7.05 uA at
+0.6 V at tt and 13.8 uA on the slow ramps at ff_1p32V_70C (build/enable/old_design),
+and at ss_1p08V_0C the transient stopped on a too small time step with en at 0.54 V
+(build/enable/old_design_ss). The input is now a Schmitt trigger in which every path
+from vdd to vss runs through a long device gated by en, followed by two small
+inverters (spice/bomac_enable.spice).
+
+The three entries below come from DC sweeps of the enable alone, up and down, with
+8 fF on each output, which are not kept in the tree.
+
+**Starving devices outside the Schmitt trigger sagged its supply.** A first cut put
+an en-gated PMOS of 0.3/1 um above an ordinary Schmitt trigger and an en-gated NMOS
+below it. The feedback current then ran through that PMOS, whose drain fell to
+1.1 V with en at 0.6 V, so VIH fell to 0.48 VDD and the enable drew 4.5 uA at
+ff_1p32V_70C. The outer devices of the two stacks (MP_top, MN_bot) now do the
+starving themselves.
+
+**Feedback returned inside the stack let the Schmitt output sag.** To make the
+feedback current pass through both starving devices, we first ran the two feedback
+devices between the inner nodes of the PMOS and NMOS stacks. The output then
+followed the inner PMOS node down as en rose, the hysteresis shrank to 6 mV and
+the enable drew up to 25 uA at ff_1p32V_70C. The feedback devices now go
+to the rails as in the usual six-transistor Schmitt trigger, and the worst crowbar
+current is bounded by MN_bot below VIH and by MP_top above VIL.
+
+**A 10 um NMOS starved too little.** With MN_bot and MN_fb at 0.15/10 um the
+current just below VIH was 0.91 uA at ff_1p32V_70C, because this kit's long NMOS
+has a threshold of 0.15 V there and carries 6e-5 A per square at 0.8 V. MN_bot
+went to 24 um and MN_fb to 16 um, which gives 0.44 uA there, and MP_top and MP_fb
+went from 4 um to 10 and 5 um (0.25 uA just above VIL).

@@ -111,8 +111,8 @@ nets are in doc/layout.rst.
   deck, Magic and netgen for LVS and extraction, and ngspice on the extracted
   core. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The IP has no logic. The enable is a static level inverted by two transistor
-inverters, so there is no RTL, logic testbench or digital flow.
+The IP has no logic. The enable is a Schmitt trigger of transistors followed by
+two inverters, so there is no RTL, logic testbench or digital flow.
 
 ## Pins
 
@@ -123,7 +123,7 @@ inverters, so there is no RTL, logic testbench or digital flow.
 | inp, inn | input | 0 V to VDD - 0.65 V |
 | out | output | within 150 mV of each rail at 50 uA; floating when en is low |
 | ibias | input | 100 nA sunk into the pin from the bench reference |
-| en | input | active high, static CMOS level on vdd |
+| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.67 VDD, VIL 0.30 to 0.35 VDD (schematic, en_level bench) |
 
 ## Layout of the tree
 

@@ -235,6 +235,29 @@ def en_level(folder):
             "hysteresis_mv": (vih - vil) * 1e3}
 
 
+def wake_held(folder):
+    path = Path(folder) / "wake_held.txt"
+    data = read_wrdata(path, ["v(out)", "v(en)"])
+    t, out, en = data["time"], data["v(out)"], data["v(en)"]
+    vdd = corner_vdd()
+    down = crossing_time(t, en, vdd / 2, "falling", t[0])
+    edge = crossing_time(t, en, vdd / 2, "rising", down)
+    if edge - down < 1e-3 * (1 - 1e-3):
+        raise MeasureError(f"power-down lasts {(edge - down) * 1e6:.1f} us, not 1 ms")
+    held = float(np.interp(down, t, out))
+    if abs(held - 0.4) > WAKE_BAND:
+        raise MeasureError(f"the follower rests at {held:.4f} V before power-down, not at 0.4 V")
+
+    # the output may move from where the load held it towards 0.4 V, and nowhere else
+    start = float(np.interp(edge, t, out))
+    low, high = min(start, 0.4), max(start, 0.4)
+    after = t >= edge
+    if after.sum() < 100:
+        raise MeasureError("fewer than 100 samples after the enable edge")
+    excursion = max(float(np.max(out[after])) - high, low - float(np.min(out[after])), 0.0)
+    return {"excursion_mv": excursion * 1e3, "start_v": start,
+            "wake_us": settling_time(t, out, 0.4, WAKE_BAND, edge) * 1e6}
+
 def offset(folder):
     data = read_wrdata(Path(folder) / "offset.txt", ["v(out)", "v(inp)"])
     return {"vos_mv": mean_offset(data["v(out)"], data["v(inp)"]) * 1e3}
@@ -272,4 +295,5 @@ def noise(folder):
 
 
 BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "en_level": en_level,
-           "offset": offset, "follower": follower, "icmr": icmr, "noise": noise}
+           "wake_held": wake_held, "offset": offset, "follower": follower, "icmr": icmr,
+           "noise": noise}

@@ -1,5 +1,5 @@
 * BOMAC class-AB control
-.subckt bomac_classab gp gn vbp vbn en_i enb_i vdd vss
+.subckt bomac_classab gp gn vbp vbn ready ready_b vdd vss
 
 * floating pair, 0.47 uA (MP_ab) and 0.50 uA (MN_ab) at tt
 * each is a multiple of its stack's second diode at the same L, with the same
@@ -10,14 +10,14 @@ XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
 * The switch sits on the gn side, where its gate has 0.6 V of drive even when gp
 * falls for full source current; a PMOS on the gp side cut that current to 7 uA.
 XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=8
-XMN_ab_sw nab en_i gn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMN_ab_sw nab ready gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * PMOS stack, 0.2 uA
 * MP_d1 is MP_out / 4, so the output pair carries 1.45 uA at tt. Two diodes of
 * 1 um left MN_pstack only 0.16 V of Vds at ss_1p08V_0C.
 XMP_d1 pstack pstack vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMP_d2 vabp vabp pstack vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XMN_pstack_sw vabp en_i pstack_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN_pstack_sw vabp ready pstack_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN_pstack pstack_d vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
 
 * NMOS stack, 0.2 uA
@@ -27,7 +27,18 @@ XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=2
 XMN_d2 vabn vabn nstack vss sg13_lv_nmos w=1u l=1u ng=1
 XMN_d1 nstack nstack vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 
-* power-down clamps, minimum size
-XMP_vabp_clamp vabp en_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN_vabn_clamp vabn enb_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* soft start
+* 0.5 pF on vabp and vabn, charged by the stacks' 0.2 uA, turns the floating pair on
+* over about a microsecond after the clamps release, so the loop holds the output
+* while gp and gn leave the rails. A hard release kicked it by 20 to 30 mV.
+* MIM, because a MOS gate either depletes near the rail and lets the pair on at once,
+* or leaks with the full supply across it when disabled.
+XCab_p vabp vdd cap_cmim w=18.2u l=18.2u
+XCab_n vabn vss cap_cmim w=18.2u l=18.2u
+
+* clamps, minimum size
+* They hold the floating pair off until the gate clamps release, because with gp at
+* vdd and gn at vss a biased pair would carry tens of uA between them.
+XMP_vabp_clamp vabp ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN_vabn_clamp vabn ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bomac_classab

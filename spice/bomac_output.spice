@@ -1,5 +1,5 @@
 * BOMAC output stage and compensation
-.subckt bomac_output out gp gn fp2 fn2 en_i enb_i vdd vss
+.subckt bomac_output out gp gn fp2 fn2 ready ready_b vdd vss
 
 * output pair
 * MP_out: W/L 16 at gm/ID 22 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
@@ -17,6 +17,14 @@ XCc_p fp2 out cap_cmim w=57.7u l=57.7u
 XCc_n fn2 out cap_cmim w=57.7u l=57.7u
 
 * gate clamps, small because they only hold nodes that carry no current when disabled
-XMP_gp_clamp gp en_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN_gn_clamp gn enb_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* They release on ready, once the bias is up, so the output is not kicked on wake.
+XMP_gp_clamp gp ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN_gn_clamp gn ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* compensation node holds
+* fp2 sits 0.17 V below vdd and fn2 0.2 V above vss when biased. Held there while
+* disabled, they move by about as much in opposite directions on release, so their
+* kicks through Cc_p and Cc_n mostly cancel at out.
+XMP_fp2_hold fp2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN_fn2_hold fn2 ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bomac_output

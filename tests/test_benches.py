@@ -134,7 +134,8 @@ def test_missing_or_empty_log_fails(folder, text):
 # Missing, empty and garbled data
 
 FIRST_FILE = {"iq": "iq.txt", "pd": "pd.txt", "loop": "loop_v0", "iout": "iout_source.txt",
-              "wake": "wake.txt", "en_level": "en_level.txt", "offset": "offset.txt",
+              "wake": "wake.txt", "en_level": "en_level.txt", "wake_held": "wake_held.txt",
+              "offset": "offset.txt",
               "follower": "follower.txt", "icmr": "icmr_dc.txt", "noise": "noise.txt"}
 
 

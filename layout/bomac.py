@@ -46,7 +46,7 @@ PIN_TEXT = 25
 
 GDS = "build/gds/bomac.gds"
 SCHEMATICS = ["spice/bomac_enable.spice", "spice/bomac_bias.spice", "spice/bomac_stage1.spice",
-              "spice/bomac_classab.spice", "spice/bomac_output.spice"]
+              "spice/bomac_classab.spice", "spice/bomac_output.spice", "spice/bomac_ready.spice"]
 
 
 # Kit devices
@@ -542,6 +542,41 @@ def compensation(cell, library, x, y):
     return points
 
 
+# Soft-start capacitors
+
+SOFT_SIDE = 18.2  # 0.5 pF
+SOFT_TAP = 3.5  # top-plate tap left of the plate, clear of the Metal5 bottom plate
+SOFT_PITCH = SOFT_SIDE + 2 * PLATE_OVER + SOFT_TAP + 2.5
+
+
+def soft_start(cell, library, x, y, rail_y):
+    """Cab_p and Cab_n side by side, MIM corners from (x + SOFT_TAP, y).
+
+    The bottom plates rise on Metal5 to the vdd rail at rail_y. Returns each top
+    plate's tap on Metal4, at heights 6 um apart so that Cab_n's line passes under
+    Cab_p clear of Cab_p's tap.
+    """
+    cap = kit_cell(library, "cmim", w=f"{SOFT_SIDE}u", l=f"{SOFT_SIDE}u")
+    points = {}
+    for index, net in enumerate(["vabp", "vabn"]):
+        mim_x = x + index * SOFT_PITCH + SOFT_TAP
+        place(cell, cap, mim_x, y)
+        tap_x = mim_x - SOFT_TAP
+        tap_y = y + 4.0 + 6.0 * index
+        rect(cell, "TopMetal1", tap_x - 1.05, tap_y - 1.05, mim_x + 2.0, tap_y + 1.05)
+        via(cell, library, "Metal4", "TopMetal1", tap_x, tap_y)
+        points[net] = (tap_x, tap_y)
+
+        # bottom plate up to the rail
+        plate_top = y + SOFT_SIDE + PLATE_OVER
+        middle = mim_x + SOFT_SIDE / 2
+        rect(cell, "Metal5", middle - 3.0, plate_top - 1.0, middle + 3.0, rail_y + 0.5)
+        for offset in (-1.5, 1.5):
+            via(cell, library, "Metal2", "Metal5", middle + offset, rail_y)
+    points["top"] = y + SOFT_SIDE + PLATE_OVER
+    return points
+
+
 # Floorplan
 
 def floorplan(library):
@@ -555,15 +590,15 @@ def floorplan(library):
         return well_tap(library, "ntap")
 
     # NMOS array, 1 um by 10 um fingers standing upright
-    def finger(name, drain):
-        return standing_nmos(library, name, 1, 10, ["vss", drain], ["vss" if name == "dummy" else "vbn"])
+    def finger(name, drain, gate="vbn"):
+        return standing_nmos(library, name, 1, 10, ["vss", drain], ["vss" if name == "dummy" else gate])
 
     def sinks(pattern):
         return [finger(f"MN_sink{side}", f"fn{side}") for side in pattern]
 
     groups = [
-        [finger("MN_ref", "vbn")],
-        [finger("MN_ref_mir", "ref_m")],
+        [finger("MN_ref", "vbn"), finger("MN_ref", "vbn")],
+        [finger("MN_ref", "vbn"), finger("MN_ref", "vbn")],
         [finger("MN_pstack", "pstack_d"), finger("MN_pstack", "pstack_d")],
         [finger("MN_bpc", "bpc_d")],
     ]
@@ -576,11 +611,16 @@ def floorplan(library):
 
     # NMOS of the enable, bias, fold and output blocks
     rows.append(Row("nmos", [
-        n("MN_inv1", 0.3, 0.13, ["vss", "enb_i"], ["en"]),
-        n("MN_inv2", 0.3, 0.13, ["vss", "en_i"], ["enb_i"]),
+        n("MN_in", 0.15, 0.13, ["x", "s"], ["en"]),
+        n("MN_inv1", 0.15, 0.13, ["vss", "en_i"], ["s"]),
+        n("MN_inv2", 0.15, 0.13, ["vss", "enb_i"], ["en_i"]),
+        None,
+        n("MN_det_sw", 0.3, 0.13, ["det_d", "bias_low"], ["en_i"]),
+        n("MN_ready", 0.3, 0.13, ["vss", "ready"], ["bias_low"]),
+        n("MN_ready_b", 0.3, 0.13, ["vss", "ready_b"], ["ready"]),
         None,
         n("MN_ibias_clamp", 0.5, 0.13, ["vss", "ibias"], ["enb_i"]),
-        n("MN_refc", 0.4, 0.5, ["vbn", "ibias"], ["ibias"]),
+        n("MN_refc", 0.4, 0.5, ["vbn_in", "ibias"], ["ibias"]),
         n("MN_vbn_clamp", 0.5, 0.13, ["vss", "vbn"], ["enb_i"]),
         n("MN_ref_cas", 0.4, 0.5, ["ref_m", "ref_d"], ["ibias"]),
         n("MN_bpc_sw", 0.3, 0.13, ["bpc_d", "vbpc"], ["en_i"]),
@@ -591,24 +631,55 @@ def floorplan(library):
         n("MN_cas1", 2, 0.5, ["fn1", "d1"], ["vbnc"]),
         n("MN_cas2", 2, 0.5, ["fn2", "gn"], ["vbnc"]),
         None,
-        n("MN_pstack_sw", 0.3, 0.13, ["pstack_d", "vabp"], ["en_i"]),
-        n("MN_vabn_clamp", 0.3, 0.13, ["vss", "vabn"], ["enb_i"]),
-        n("MN_ab_sw", 1, 0.13, ["gn", "nab"], ["en_i"]),
+        n("MN_pstack_sw", 0.3, 0.13, ["pstack_d", "vabp"], ["ready"]),
+        n("MN_vabn_clamp", 0.3, 0.13, ["vss", "vabn"], ["ready_b"]),
+        n("MN_ab_sw", 1, 0.13, ["gn", "nab"], ["ready"]),
         n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
         n("MN_d2", 1, 1, ["nstack", "vabn"], ["vabn"]),
         n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
         None,
-        n("MN_gn_clamp", 0.5, 0.13, ["vss", "gn"], ["enb_i"]),
+        n("MN_fn2_hold", 0.3, 0.13, ["vss", "fn2"], ["ready_b"]),
+        n("MN_gn_clamp", 0.5, 0.13, ["vss", "gn"], ["ready_b"]),
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
         n("MN_d1", 2.08, 0.13, ["vss", "nstack"], ["nstack"]),
         n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
     ], False, order_gates=["gn"], order_drains=["out", "gp", "gn", "fn1", "fn2"], right=True))
 
+    # long NMOS: the enable's starved devices, the reference diode and its mirror, and the
+    # ready comparator's sinks, all beside each other's kind
+    rows.append(Row("long", [
+        n("MN_bot", 0.15, 24, ["vss", "x"], ["en"]),
+        n("MN_fb", 0.15, 16, ["x", "vdd"], ["s"]),
+        None,
+        finger("MN_ref_mir", "ref_m", "vbn_in"),
+        finger("MN_ref_in", "vbn_in", "vbn_in"),
+        None,
+        finger("MN_det", "det_d"),
+        finger("MN_det", "det_d"),
+        finger("MN_det", "det_d"),
+        finger("MN_det", "det_d"),
+    ], False, down=["vss"], gap=0.35))
+
     # PMOS of the enable, bias, fold and output blocks
     rows.append(Row("pmos", [
         tap(),
-        p("MP_inv1", 0.3, 0.5, ["vdd", "enb_i"], ["en"]),
-        p("MP_inv2", 0.6, 0.5, ["vdd", "en_i"], ["enb_i"]),
+        p("MP_top", 0.15, 10, ["vdd", "y"], ["en"]),
+        p("MP_in", 0.15, 0.13, ["y", "s"], ["en"]),
+        p("MP_fb", 0.15, 5, ["vss", "y"], ["s"]),
+        p("MP_inv1", 0.3, 0.5, ["vdd", "en_i"], ["s"]),
+        p("MP_inv2", 0.3, 0.5, ["vdd", "enb_i"], ["en_i"]),
+        tap(),
+        p("MP_det_rst", 0.3, 0.13, ["vdd", "bias_low"], ["en_i"]),
+        p("MP_ready", 0.3, 0.5, ["vdd", "ready"], ["bias_low"]),
+        p("MP_ready_b", 0.3, 0.5, ["vdd", "ready_b"], ["ready"]),
+        tap(),
+        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
+        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
+        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
+        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
         tap(),
         p("MP_vbp_clamp", 0.5, 0.13, ["vdd", "vbp"], ["en_i"]),
         p("MP_ref_sw", 0.3, 0.5, ["ref_d", "vbp"], ["enb_i"]),
@@ -619,12 +690,13 @@ def floorplan(library):
         p("MP_cas1", 3.5, 0.5, ["fp1", "d1", "fp1"], ["vbpc"] * 2),
         p("MP_cas2", 3.5, 0.5, ["fp2", "gp", "fp2"], ["vbpc"] * 2),
         tap(),
-        p("MP_vabp_clamp", 0.3, 0.13, ["vdd", "vabp"], ["en_i"]),
+        p("MP_vabp_clamp", 0.3, 0.13, ["vdd", "vabp"], ["ready"]),
         p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
         p("MP_d2", 2, 0.5, ["pstack", "vabp"], ["vabp"]),
         p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
         tap(),
-        p("MP_gp_clamp", 0.5, 0.13, ["vdd", "gp"], ["en_i"]),
+        p("MP_fp2_hold", 0.3, 0.13, ["vdd", "fp2"], ["ready"]),
+        p("MP_gp_clamp", 0.5, 0.13, ["vdd", "gp"], ["ready"]),
         p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
         p("MP_d1", 2, 0.5, ["vdd", "pstack"], ["pstack"]),
         p("MP_out", 2, 0.5, ["vdd", "out", "vdd"], ["gp"] * 2),
@@ -744,13 +816,16 @@ def main(output=GDS, block=None):
         cap_x = right + CAP_CLEAR
         cap_points = compensation(top, library, cap_x, RAIL / 2 - RING)
         width = cap_points["right"] + 1.5
-        top_y = max(height + 0.5, cap_points["top"] + 0.5)
+        soft_y = cap_points["top"] + 3.0
+        top_y = max(height + 0.5, soft_y + SOFT_SIDE + PLATE_OVER + 3.0)
         # Cc_n's ring lies under the vss rail
         for x in range(int(cap_x) + 2, int(cap_points["right"]) - 1, 4):
             via(top, library, "Metal1", "Metal2", x, RAIL / 2 - RING / 2, columns=2, rows=1)
     rect(top, "Metal2", 0, 0, width, RAIL)
     rect(top, "Metal2", 0, top_y, width, top_y + RAIL)
     rail_y = {"vss": RAIL / 2, "vdd": top_y + RAIL / 2}
+    if not block:
+        soft_points = soft_start(top, library, cap_x, soft_y, rail_y["vdd"])
 
     # substrate strips, tied at the vss risers
     edge = {net: [x, right + x] for net, x in EDGE_RISERS.items()}
@@ -772,6 +847,8 @@ def main(output=GDS, block=None):
     if not block:
         for net in ("fp2", "fn2", "out"):
             extra[net] = [cap_points[net][1]]
+        for net in ("vabp", "vabn"):
+            extra[net] = [soft_points[net][1]]
 
     reach = {}
     risers = []
@@ -868,6 +945,10 @@ def main(output=GDS, block=None):
             x, y = x_of[net], cap_points[net][1]
             via(top, library, "Metal3", "Metal4", x, y, columns=1, rows=1)
             rect(top, "Metal4", x - 0.3, y - 0.5, cap_points[net][0] + 0.5, y + 0.5)
+        for net in ("vabp", "vabn"):
+            x, y = x_of[net], soft_points[net][1]
+            via(top, library, "Metal3", "Metal4", x, y, columns=1, rows=1)
+            rect(top, "Metal4", x - 0.3, y - 0.5, soft_points[net][0] + 0.5, y + 0.5)
         x, y = x_of["out"], cap_points["out"][1]
         via(top, library, "Metal3", "Metal5", x, y, columns=2, rows=2)
         rect(top, "Metal5", x - 0.4, y - 0.5, width, y + 0.5)

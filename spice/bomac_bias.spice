@@ -2,11 +2,11 @@
 .subckt bomac_bias ibias vbn vbnc vbp vbpc en_i enb_i vdd vss
 
 * reference, 100 nA into the ibias pin
-* ibias lands on one small 1/10 um diode, so vbp comes up before the sinks' gates.
+* ibias lands on one small 1/10 um diode, MN_ref_in, so vbp comes up before the sinks' gates.
 * MN_refc stacks on it and sets the gate of MN_ref_cas, so MN_ref_mir sits at
 * exactly the diode's Vds; a bare MN_ref_mir at 0.77 V ran the PMOS unit 16% high.
 XMN_refc ibias ibias vbn_in vss sg13_lv_nmos w=0.4u l=0.5u ng=1
-XMN_in vbn_in vbn_in vss vss sg13_lv_nmos w=1u l=10u ng=1
+XMN_ref_in vbn_in vbn_in vss vss sg13_lv_nmos w=1u l=10u ng=1
 
 * PMOS reference, 100 nA
 * the 0.5/2 um unit of every PMOS current source
@@ -15,11 +15,12 @@ XMP_ref_sw vbp enb_i ref_d vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMN_ref_cas ref_d ibias ref_m vss sg13_lv_nmos w=0.4u l=0.5u ng=1
 XMN_ref_mir ref_m vbn_in vss vss sg13_lv_nmos w=1u l=10u ng=1
 
-* NMOS reference, 200 nA
-* Two PMOS units into two fingers of a stage 1 sink, so the sinks carry 16 x 100 nA.
-* Twice the reference current charges the 2 pF of sink gates on vbn twice as fast.
-XMP_up vbn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=2
-XMN_ref vbn vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
+* NMOS reference, 400 nA
+* Four PMOS units into four fingers of a stage 1 sink, so the sinks carry 16 x 100 nA.
+* Four times the reference current charges the 2 pF of sink gates on vbn four times as
+* fast, and vbn sets when the gate clamps release.
+XMP_up vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=4
+XMN_ref vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=4
 
 * NMOS cascode bias
 * a replica of the cascodes at their density on a long diode; the fold nodes sit

@@ -32,9 +32,10 @@ XMN_d1 nstack nstack vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 * over about a microsecond after the clamps release, so the loop holds the output
 * while gp and gn leave the rails. A hard release kicked it by 20 to 30 mV.
 * MIM, because a MOS gate either depletes near the rail and lets the pair on at once,
-* or leaks with the full supply across it when disabled.
+* or leaks with the full supply across it when disabled. Both return to vdd, whose
+* rail runs beside them.
 XCab_p vabp vdd cap_cmim w=18.2u l=18.2u
-XCab_n vabn vss cap_cmim w=18.2u l=18.2u
+XCab_n vabn vdd cap_cmim w=18.2u l=18.2u
 
 * clamps, minimum size
 * They hold the floating pair off until the gate clamps release, because with gp at

@@ -12,8 +12,8 @@ XMP_det_rst bias_low en_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * outputs
 * PMOS at L = 0.5 um, which leaks 0.14 nA/um at ff_1p32V_70C against 2 nA/um at 0.13 um
-XMP_inv1 ready bias_low vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMN_inv1 ready bias_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_inv2 ready_b ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMN_inv2 ready_b ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_ready ready bias_low vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMN_ready ready bias_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_ready_b ready_b ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMN_ready_b ready_b ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bomac_ready

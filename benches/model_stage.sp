@@ -1,10 +1,7 @@
-BOMAC model_stage: output stage transfer in the unity-gain loop, and output current near the rails
+BOMAC model_stage: output stage transfer in the unity-gain loop
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
-.param drive=1
 .csparam carea={cap_carea}
-.csparam hold_source_near={vdd - 0.15}
-.csparam hold_source_far={vdd - 0.3}
 
 Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
@@ -19,15 +16,6 @@ Xdut vdd 0 inp inn out ibias en bomac
 Xload out 0 bench_cap c=20p
 Vz inn out dc 0 ac 1
 
-* open loop with 50 mV overdrive, out held at two distances from the rail it drives to
-Vinp inp_open_source 0 {0.3 + drive * 25m}
-Vinn inn_open_source 0 {0.3 - drive * 25m}
-Xrinp inp_open_source inp_open 0 bench_res r=1k
-Xrinn inn_open_source inn_open 0 bench_res r=1k
-Xopen vdd 0 inp_open inn_open out_open ibias_open en bomac
-Iref_open bias_supply ibias_open 100n
-Vhold out_open 0 0.6
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,19 +26,5 @@ ac dec 20 0.01 10meg
 let iin = -vz#branch
 wrdata stage_ac.txt v(out) v(xdut.gp) v(inn) iin
 echo $&carea > stage_carea.txt
-dc vhold $&hold_source_near $&hold_source_near 0.1
-let source_near = vhold#branch
-wrdata stage_source_near.txt source_near
-dc vhold $&hold_source_far $&hold_source_far 0.1
-let source_far = vhold#branch
-wrdata stage_source_far.txt source_far
-alterparam drive = -1
-reset
-dc vhold 0.15 0.15 0.1
-let sink_near = -vhold#branch
-wrdata stage_sink_near.txt sink_near
-dc vhold 0.3 0.3 0.1
-let sink_far = -vhold#branch
-wrdata stage_sink_far.txt sink_far
 .endc
 .end

@@ -109,8 +109,9 @@ def transient(run, vdd):
     return figures
 
 
-def stage(run):
-    """Output stage transfer, the MIM area density, and the output currents."""
+def stage(run, drive_run):
+    """Output stage transfer and the MIM area density from the loop deck, and the output
+    currents from the open-loop deck, which solves its own operating point."""
     data = read_wrdata(run / "stage_ac.txt")
     data.update(probes(data, run / "stage_ac.txt", ["v(out)", "v(xdut.gp)", "v(inn)", "iin"]))
     figures = {"frequency": data["frequency"],
@@ -122,7 +123,7 @@ def stage(run):
     except (IndexError, ValueError):
         raise MeasureError(f"{run / 'stage_carea.txt'}: no area density") from None
     for name in ("source_near", "source_far", "sink_near", "sink_far"):
-        figures[name] = float(read_wrdata(run / f"stage_{name}.txt", [name])[name][-1])
+        figures[name] = float(read_wrdata(drive_run / f"stage_{name}.txt", [name])[name][-1])
     return figures
 
 
@@ -203,7 +204,8 @@ def run_bench(folder, header, netlist):
     wake_run = simulate(folder, "transistor_wake", "wake.sp", cells, header, flat)
     transistor_wake = wake(wake_run)
     tran = transient(simulate(folder, "transistor_tran", "model_tran.sp", cells, header, flat), vdd)
-    stage_figures = stage(simulate(folder, "transistor_stage", "model_stage.sp", cells, header, flat))
+    stage_figures = stage(simulate(folder, "transistor_stage", "model_stage.sp", cells, header, flat),
+                          simulate(folder, "transistor_drive", "model_drive.sp", cells, header, flat))
 
     data = read_wrdata(wake_run / "wake.txt")
     data.update(probes(data, wake_run / "wake.txt", ["v(en)"] + BIAS_NODES))

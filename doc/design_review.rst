@@ -228,6 +228,107 @@ Ten faults were reported, two of them serious.
        least 0.6 um from it (M5.f).
      - DRC of bomac_core.
 
+Review of the circuit's edges
+-----------------------------
+
+A review of the drawn core ran testbenches of its own at the four corners and
+found the faults at the circuit's edges below (the first four rows). The new
+enable input, bias-ready detector and soft start then went, as schematics, to a
+reviewer who had no part in them, with the specification and the architecture.
+That reviewer ran the schematic at the four corners, with mismatch at
+ss_1p08V_0C and at the sf and fs crossings, and reported the remaining rows (runs
+under build/review/, not kept). Extracted figures are from ``make check`` of
+2026-12-25, whose sign-off run is in build/signoff/bomac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ``make`` in a fresh clone stopped on a missing build/model/bomac.osdi,
+       because the follower target did not build the model that
+       signoff/bomac.toml loads.
+     - serious
+     - The follower target depends on the model, as every other target that
+       runs signoff already did.
+     - ``make`` and ``make check`` in a fresh clone with an empty HOME, and
+       .ci/run on a clean clone.
+   * - en held at 0.6 V drew 10.96 uA at ff_1p32V_70C and a slow ramp 21.3 uA,
+       because the first inverter of the enable conducted through both devices
+       and left the part half on.
+     - serious
+     - A Schmitt trigger in which every path from vdd to vss runs through a
+       long device gated by en (spice/bomac_enable.spice).
+     - Row idd_en_level (en_level bench, 15 levels up and down and slow ramps):
+       worst 7.42 uA at ff_1p32V_70C. VIH 0.73 to 0.82 V and VIL 0.31 to
+       0.46 V, hysteresis 363 to 442 mV over the corners.
+   * - From an output held at 0.41 V the gate clamps let go while the bias was
+       still coming up, and out reached 0.44 V 4 us after en rose at
+       ss_1p08V_70C.
+     - serious
+     - The clamps release on ready, from a current comparator between a vbn
+       copy and a vbp copy, and the floating pair turns on slowly through 0.5 pF
+       on vabp and vabn. fp2 and fn2 are held at the rails while disabled.
+     - Row wake_held_excursion: 10.6 mV at tt and 8.7 to 20.5 mV elsewhere on
+       the extracted core, 97 mV before the change. Open in signoff/pending
+       after three attempts (doc/failures.rst). Fault wake_sequence.
+   * - Making the release wait for the bias puts bias start-up and slewing in
+       series, and the bias took 7.0 to 8.2 us against its 6 us budget.
+     - minor
+     - ibias enters one small diode, so vbp comes up first, and MP_up drives
+       400 nA into four fingers of the sinks' reference, four times the old
+       charging current on vbn.
+     - wake bench at every corner: bias_us 4.0 to 5.7 us, wake_us 6.9 to 8.1 us.
+   * - Reviewer: the held-output wake misses 4 mV at three corners (24.8 mV at
+       ss_1p08V_0C on the schematic), and no row judged it.
+     - serious
+     - The row wake_held_excursion was added with the bench. The kick comes
+       from gp and gn leaving the rails while stage 1 is saturated; not cured.
+     - Row wake_held_excursion, open in signoff/pending.
+   * - Reviewer: ready rises with the sinks at 73 to 76% of their final
+       current, below the tail's 1.2 uA.
+     - serious
+     - None yet. A later trip point asks for a closer ratio than 6 sigma of
+       the comparator's matching allows, and a part that never wakes is worse.
+     - Row wake_held_excursion (open).
+   * - Reviewer: a power-down of 20 ns to 5 us moves the output by about 30 mV
+       at ff_1p32V_70C.
+     - serious
+     - None yet; same cause as the held-output wake.
+     - No testbench yet; open in signoff/pending.
+   * - Reviewer: holding fp2 and fn2 at the rails moves the held output on
+       entering power-down, by -17 mV at ss_1p08V_0C.
+     - minor
+     - None yet. Nothing is biased in power-down to hold them at their
+       operating points.
+     - Open in signoff/pending.
+   * - Reviewer: the en_level bench stops at the turn-on on the schematic at tt
+       and ss_1p08V_0C, with too small a time step on ibias.
+     - minor
+     - None on the schematic. On the extracted core, whose wiring loads ibias,
+       it runs at every corner.
+     - ``signoff sim signoff/bomac.toml en_level --schematic --corner
+       tt,ss_1p08V_0C --out build/dev/enl``; open in signoff/pending.
+   * - Reviewer: the release is a live comparison, so a 1 us dip of the bench
+       reference clamped the gates again and moved out by 63 mV.
+     - minor now
+     - None. Every latch tried stopped the enabled operating point converging
+       at ss_1p08V_0C (doc/failures.rst).
+     - Open in signoff/pending.
+   * - Reviewer: VIL is 0.285 VDD at fs, 1.08 V, 0 C, and the power-down
+       current at ff_1p32V_70C rises with en to 78 nA at 0.33 V.
+     - minor
+     - None yet. The pd bench holds en at 0 V.
+     - Open in signoff/pending.
+   * - Reviewer: the follower's systematic offset at ff_1p32V_70C is -2.4 mV.
+     - minor
+     - None. It was there before these changes, and the follower rows hold
+       (2.94 mV worst against 5 mV).
+     - Rows follower and input_range.
+
 Planted faults
 --------------
 
@@ -260,6 +361,12 @@ must be caught by LVS.
        in the layout script alone
      - lvs
      - LVS mismatch (bomac_core.toml).
+   * - wake_sequence
+     - the gate clamps of gp and gn released by en_i and enb_i again, before
+       the bias is up
+     - wake_held_excursion
+     - Not yet shown: the row already misses at three corners without it, so
+       the fault stands in signoff/pending.
 
 The faults' transistor figures come from ``signoff run signoff/bomac.toml -j 3 --out
 build/lead/final9``, which reports both caught (the tail fault's figures at every

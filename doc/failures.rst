@@ -285,3 +285,58 @@ current just below VIH was 0.91 uA at ff_1p32V_70C, because this kit's long NMOS
 has a threshold of 0.15 V there and carries 6e-5 A per square at 0.8 V. MN_bot
 went to 24 um and MN_fb to 16 um, which gives 0.44 uA there, and MP_top and MP_fb
 went from 4 um to 10 and 5 um (0.25 uA just above VIL).
+
+Wake from a held output
+-----------------------
+
+These runs are of 2026-12-25. Folders under build/dev/ hold the runs that were made
+with ``signoff sim``, and the single-deck experiments were copies of those run
+folders with one change each, which are not kept.
+
+**The gate clamps let go while the bias was still coming up.** With gp and gn
+released by en_i, the follower held at 0.36 V was kicked to 0.49 V on waking (97 mV
+outside the span at tt on the extracted core, ``signoff sim signoff/bomac.toml
+wake_held --corner tt,ss_1p08V_70C --out build/dev/held_ext0``). The clamps now
+release on ready, from a current comparator on the bias (spice/bomac_ready.spice).
+
+**A release at three quarters of the sink current still kicked 30 mV** (tt,
+schematic, build/dev/s1). Moving the trip point later helped (16.5 mV at 86%,
+6.2 mV at 97%), but even a release from an ideal source 8 us after the edge dipped
+the output by 19 mV, because gp and gn left the rails in about 100 ns while the
+loop answers in microseconds. Holding the fold nodes at their operating points
+through replica cascodes, or steering the output branch into the mirror's diode
+before the release, made it worse (13 to 60 mV): fp2 and fn2 then moved while out
+was floating. What cured it at tt was a slow start of the floating pair, 0.5 pF
+on vabp and vabn (0.3 mV, build/dev/s8). A MOS capacitor of each node's own type
+depleted near the rail and let the pair on at once (15 mV at tt, build/dev/s2); one
+of the opposite type stayed linear (0.04 mV) but leaked 210 nA in power-down at
+ff_1p32V_70C through its gate (build/dev/s3). The capacitors are MIM.
+
+**The held output still moves at three corners.** At ss_1p08V_0C gp stays at vdd
+until the floating pair turns on and then falls by 0.5 V in 0.2 us, and at
+ff_1p32V_70C gn rises ahead of gp, so the output moves 25 mV and 9 mV on the
+schematic (build/dev/s8). The fold nodes are held at the rails while disabled,
+because nothing is biased then, and the holds move the output by up to 17 mV on
+entering power-down at ss_1p08V_0C. These are the three recorded attempts; the row
+stands in signoff/pending.
+
+**Every bias-ready latch stopped the operating point converging.** A latch that
+holds the release until en falls (the comparator's pull-up cut and a keeper on its
+output, then a separate set-reset latch ORed with the comparator) made the
+enabled operating point fail at ss_1p08V_0C, with gmin and source stepping both
+failing and a transient operating point taking over. Tying ready to en_i, or taking
+the feedback out, converged. The comparator is now unlatched, and the hold stands
+in signoff/pending.
+
+**The unlatched comparator still left ss_1p08V_0C on a knife edge.** On the
+extracted core the enabled operating point failed there in the iq, follower and
+model testbenches, and adding any one resistor anywhere could flip it. vntol of
+10 uV and 1 TOhm from every node to ground (rshunt) made every testbench converge
+(build/dev/e3), except the model's output-stage deck, which held a follower and
+an open-loop copy in one circuit. Those two now solve their operating points in
+separate decks (benches/model_stage.sp and benches/model_drive.sp, build/dev/m2).
+
+**The bias start-up took 6.6 us on the extracted core.** With 200 nA from two PMOS
+units into the sinks' reference the bias settled in 5.6 to 6.6 us (build/dev/e1),
+against the 6 us budget. MP_up now has four units, 400 nA into four fingers of
+MN_ref, which gives 4.0 to 5.7 us (build/dev/e2) for 0.2 uA more supply current.

@@ -12,10 +12,13 @@ two Miller capacitors return from the output to the sources of the output
 branch's cascodes (fp2 and fn2), never to a gate, so there is no feedforward zero
 and the second pole moves up by about gm_c times the gate node's resistance. A
 wide-swing cascode bias network mirrors the 100 nA bench reference to every stage.
+On waking, the gate clamps of gp and gn let go only once a current comparator sees
+the sinks' bias near its final value (bomac_ready), and 0.5 pF on the floating
+pair's gates turns that pair on over about a microsecond.
 
 ```
  ibias ──► bias ──vbp vbpc vbn vbnc──┬──────────────► classab (floating pair, translinear stacks)
- en ─────► enable ──en_i enb_i──► every block       │                 │ vabp vabn
+ en ─────► enable ──en_i enb_i──► every block       │ ready ready_b   │ vabp vabn
  inp, inn ──► stage1 (PMOS pair, folded cascode) ──gp, gn──► output (MP_out, MN_out) ──► out
                     fp2 (PMOS cascode source) ◄── Cc_p ──┤
                     fn2 (NMOS cascode source) ◄── Cc_n ──┘
@@ -25,38 +28,49 @@ wide-swing cascode bias network mirrors the 100 nA bench reference to every stag
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of `signoff run signoff/bomac.toml -j 3 --out build/lead/final9` of 2026-12-25.
-Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
-ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
-passes the kit's KLayout DRC deck with no error and matches its schematic in
-LVS, its UGB and own layout-rule rows hold, and that run ends SIGNOFF PASS
-(`signoff run signoff/bomac_core.toml -j 4 --out build/lead/core3`). Its area is
-23,448 um² (bomac.area_um2, 178.6 um by 131.3 um).
+of the `signoff run signoff/bomac.toml` that `make check` ran on 2026-12-25
+(build/signoff/bomac). Worst is the worst value over the four corners (tt; ss at
+1.08 V, 0 C and 70 C; ff at 1.32 V, 70 C) and, where a row names them, the loads.
+The drawn core passes the kit's KLayout DRC deck with no error and matches its
+schematic in LVS, and its UGB and own layout-rule rows hold: the bomac_core run of
+the same `make check` ends SIGNOFF PASS. Its area is 27,787 um² (bomac.area_um2,
+178.6 um by 155.6 um). The bomac run ends SIGNOFF OPEN, because the held-output
+wake row and the fault that needs it are open (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 5.33 | uA | tt | extracted layout |
-| Active supply current, every one of 50 mismatch samples | at most 8 | 6.46 | uA | tt, sample 47 | extracted layout |
-| Power-down supply current, output held anywhere between the rails | at most 50 | 13.5 | nA | ff_1p32V_70C | extracted layout |
-| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.3 | kHz | ss_1p08V_70C | extracted layout |
-| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.7 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
+| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 6.12 | uA | tt | extracted layout |
+| Active supply current, every one of 50 mismatch samples | at most 8 | 6.94 | uA | tt, sample 28 | extracted layout |
+| Power-down supply current, output held anywhere between the rails | at most 50 | 15.5 | nA | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.7 | kHz | ss_1p08V_70C | extracted layout |
+| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.6 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 18.7 | dB | tt, 5 pF | extracted layout |
 | Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
-| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 498 | uA | ss_1p08V_70C | extracted layout |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.15 | us | ss_1p08V_70C | extracted layout |
-| Bias start-up from power-down | at most 20 | 8.22 | us | ss_1p08V_70C | extracted layout |
-| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.82 | mV | tt | extracted layout |
+| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 497 | uA | ss_1p08V_70C | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.13 | us | ss_1p08V_70C | extracted layout |
+| Bias start-up from power-down | at most 20 | 5.72 | us | ss_1p08V_0C | extracted layout |
+| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.99 | mV | tt | extracted layout |
 | Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.20 | mV | tt | extracted layout |
-| Follower error, the same at every corner | at most 5 | 2.76 | mV | ff_1p32V_70C | extracted layout |
-| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 2.34 | mV | ff_1p32V_70C | extracted layout |
-| Unity-gain bandwidth at both ends of the input range | at least 150 | 227.8 | kHz | ss_1p08V_70C | extracted layout |
+| Follower error, the same at every corner | at most 5 | 2.94 | mV | ff_1p32V_70C | extracted layout |
+| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 2.55 | mV | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth at both ends of the input range | at least 150 | 228.1 | kHz | ss_1p08V_70C | extracted layout |
 | Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.9 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.7 | dB | tt, 5 pF | extracted layout |
-| Open-loop DC gain, 20 pF (stretch) | at least 90 | 72.4 (82.7 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
-| Input noise at 1 kHz (stretch) | at most 250 | 279 (229 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | 0.79 | % | ff_1p32V_70C | model against extracted layout |
-| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 9.41 | um | | drawn layout (bomac_core run, core3) |
-| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run, core3) |
+| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 18.7 | dB | tt, 5 pF | extracted layout |
+| Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.42 | uA | ff_1p32V_70C | extracted layout |
+| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 20.5 (10.6 at tt) | mV | ss_1p08V_0C, missed | extracted layout |
+| Open-loop DC gain, 20 pF (stretch) | at least 90 | 71.5 (82.4 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
+| Input noise at 1 kHz (stretch) | at most 250 | 266 (230 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.60 | % | ss_1p08V_0C | model against extracted layout |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 14.7 | um | | drawn layout (bomac_core run) |
+| Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run) |
+
+The same run's wake testbench gives the bias start-up as 4.7, 5.7, 5.6 and 4.0 us
+and the wake-up as 6.9, 7.5, 8.1 and 6.9 us at tt, ss_1p08V_0C, ss_1p08V_70C and
+ff_1p32V_70C, against the 6 us budget of the bias start-up. Its en_level testbench
+gives VIH of 0.79, 0.75, 0.73 and 0.82 V and VIL of 0.38, 0.31, 0.33 and 0.46 V at
+the same corners, a hysteresis of 363 to 442 mV. On waking from an output held for
+1 ms, the held output has drooped to 0.33 to 0.36 V, and it comes back within 1% of
+0.4 V in 3.9 to 5.3 us.
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
 at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and
@@ -64,10 +78,11 @@ at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and
 signoff/bomac.toml loop --corner tt --samples 20`, with `--at cload=5e-12 --out
 build/lead/loopmc5` and `--out build/lead/loopmc`).
 
-The bomac run ends SIGNOFF PASS, with both planted faults of that configuration
-caught (tail by ugb, compensation by phase_margin). The two stretch rows are
-printed as missed and gate nothing. They and the project's other open items are
-listed in signoff/pending with their reasons.
+Of the planted faults of the bomac configuration, tail is caught by ugb and
+compensation by phase_margin. wake_sequence needs the held-output wake row to pass
+without it, so it stands open with that row. The two stretch rows are printed as
+missed and gate nothing. They and the project's other open items are listed in
+signoff/pending with their reasons.
 
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every
 figure as min, typ and max over the four corners with the crossings kept apart,
@@ -123,13 +138,13 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 | inp, inn | input | 0 V to VDD - 0.65 V |
 | out | output | within 150 mV of each rail at 50 uA; floating when en is low |
 | ibias | input | 100 nA sunk into the pin from the bench reference |
-| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.67 VDD, VIL 0.30 to 0.35 VDD (schematic, en_level bench) |
+| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.69 VDD, VIL 0.29 to 0.35 VDD (en_level bench, extracted layout) |
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| spice/ | bomac.spice wires the five blocks: bomac_bias, bomac_stage1, bomac_classab, bomac_output, bomac_enable |
+| spice/ | bomac.spice wires the six blocks: bomac_bias, bomac_stage1, bomac_classab, bomac_output, bomac_enable, bomac_ready |
 | benches/ | one ngspice deck per testbench, and parts.spice with the kit loads sized for each corner |
 | bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`), and the model testbench (`python3 -m bomac_meas.model`) with the fit of the model's parameters |
 | tests/ | pytest for bomac_meas; test inputs in tests/cases/ |

@@ -30,6 +30,7 @@ OTHER_INPUTS = ["benches", "bomac_meas", "signoff/*.toml", "crossings/*.toml"]
 # ngspice lines that void a run or hint at a bad operating point
 TROUBLE = re.compile(r"error|too small|singular|not converge|no convergence|abort|fail",
                      re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"Warning: (Dynamic|True) gmin stepping failed")
 OSDI_WARNING = re.compile(r"OSDI\(debug\) (\S+): WARNING: (.*)")
 
 # worst figures of the first cut's review run at the crossings: row, figure, place
@@ -276,19 +277,29 @@ def read_runs(run, names):
             entry["runs"] += 1
             if corner not in entry["corners"]:
                 entry["corners"].append(corner)
-            logs.append(read_log(folder / "run.log"))
+            logs.extend(read_log(path, run / "spec") for path in deck_logs(folder))
     if not logs:
         raise ReportError(f"{run}/spec: no simulation was run")
     return benches, logs
 
 
-def read_log(path):
+def deck_logs(folder):
+    """The ngspice logs of one simulation folder: its own run.log, or for a project
+    command (command.log beside its decks) the run.log of each deck it ran."""
+    if (folder / "run.log").exists() or not (folder / "command.log").exists():
+        return [folder / "run.log"]
+    decks = sorted(folder.glob("*/run.log"))
+    return decks if decks else [folder / "run.log"]
+
+
+def read_log(path, spec=None):
+    name = str(path.parent.relative_to(spec)) if spec else path.parent.name
     try:
         lines = path.read_text(errors="replace").splitlines()
     except OSError as error:
-        return {"path": path, "missing": str(error)}
-    log = {"path": path, "analyses": 0, "stepping": 0, "stepped": 0, "trouble": [],
-           "searching": set(), "after": []}
+        return {"path": path, "name": name, "missing": str(error)}
+    log = {"path": path, "name": name, "analyses": 0, "stepping": 0, "stepped": 0,
+           "sourced": 0, "trouble": [], "searching": set(), "after": []}
     search = False
     for line in lines:
         warning = OSDI_WARNING.match(line)
@@ -307,8 +318,14 @@ def read_log(path):
             log["stepping"] += 1
         if "gmin stepping completed" in line:
             log["stepped"] += 1
-        if re.search(r"gmin stepping completed|Initial Transient Solution|No. of Data Rows", line):
+        if "Source stepping completed" in line:
+            log["sourced"] += 1
+        if re.search(r"gmin stepping completed|Source stepping completed|"
+                     r"Initial Transient Solution|No. of Data Rows", line):
             search = False
+        if STEPPING_FAILED.search(line):
+            # a failed gmin stepping is counted against the source stepping that follows
+            continue
         if TROUBLE.search(line):
             log["trouble"].append(line.strip())
     return log
@@ -428,19 +445,29 @@ def runs_section(benches, logs, names):
     analyses = sum(log["analyses"] for log in found)
     stepping = sum(log["stepping"] for log in found)
     unfinished = [log for log in found if log["stepped"] != log["stepping"]]
+    # gmin stepping that failed, after which source stepping found the operating point
+    sourced = [log for log in unfinished
+               if log["sourced"] >= log["stepping"] - log["stepped"]]
+    unfinished = [log for log in unfinished if log not in sourced]
     troubled = [log for log in found if log["trouble"]]
-    text = (f"The {len(logs)} simulations ran {analyses} analyses. {stepping} of them "
-            f"found their operating point through dynamic gmin stepping")
-    text += (", and every stepping completed." if not unfinished else
+    text = (f"The {len(logs)} ngspice runs ran {analyses} analyses. {stepping} of them "
+            f"started dynamic gmin stepping to find their operating point")
+    text += (", and every stepping completed." if not unfinished and not sourced else
+             f"; in {len(sourced)} logs a gmin stepping failed and source stepping then "
+             f"found the operating point ({', '.join(log['name'] for log in sourced)})"
+             if not unfinished else
              f", which did not complete in {len(unfinished)} logs.")
-    if not troubled and not missing:
+    if sourced and not unfinished:
+        text += "."
+    if not troubled and not missing and not unfinished:
         text += " No log reports an error, a time step too small or a failed convergence."
     out += [text, ""]
 
-    problems = ([f"- {log['path'].parent.name}: no log ({log['missing']})" for log in missing]
-                + [f"- {log['path'].parent.name}: gmin stepping started {log['stepping']} "
-                   f"times and completed {log['stepped']}" for log in unfinished]
-                + [f"- {log['path'].parent.name}: {escape(line)}"
+    problems = ([f"- {log['name']}: no log ({log['missing']})" for log in missing]
+                + [f"- {log['name']}: gmin stepping started {log['stepping']} "
+                   f"times, completed {log['stepped']}, and source stepping completed "
+                   f"{log['sourced']}" for log in unfinished]
+                + [f"- {log['name']}: {escape(line)}"
                    for log in troubled for line in log["trouble"]])
     if problems:
         out += ["These logs need a look:", ""] + problems + [""]
@@ -459,7 +486,7 @@ def runs_section(benches, logs, names):
     after = [(log, line) for log in found for line in log["after"]]
     if after:
         out += ["These warnings come after an operating point was found:", ""]
-        out += [f"- {log['path'].parent.name}: {escape(line)}" for log, line in after]
+        out += [f"- {log['name']}: {escape(line)}" for log, line in after]
         out += [""]
     elif devices:
         out[-2] += " No warning follows a converged operating point."

@@ -55,7 +55,7 @@ gmid: venv
 # crossings of the specification's ranges, outside CI
 # Only the spec check runs here; lock and faults are judged by make check. The report is
 # written even when a row misses, and the target then exits with signoff's status.
-CROSSINGS_RUN := signoff run crossings/bomac_crossings.toml --only spec -j 2 --out build/crossings
+CROSSINGS_RUN := signoff run crossings/bomac_crossings.toml --only spec -j 7 --out build/crossings
 
 crossings: venv gds model
 	@status=0; $(CROSSINGS_RUN) || status=$$?; \
@@ -65,23 +65,27 @@ crossings: venv gds model
 # the datasheet's runs, plots and tables, outside CI
 # Each command is written beside its run once the run has ended, and the tables name it.
 DATASHEET := build/datasheet
-DATASHEET_CORNERS_RUN := signoff sim signoff/bomac.toml iq pd loop iout wake offset follower icmr noise --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --samples 0 -j 2 --out $(DATASHEET)/corners
-DATASHEET_MISMATCH_RUN := signoff sim signoff/bomac.toml iq offset --samples 50 -j 2 --out $(DATASHEET)/mismatch
-DATASHEET_SWEEP_RUN := signoff sim datasheet/bomac_datasheet.toml iout_sweep -j 2 --out $(DATASHEET)/iout_sweep
+DATASHEET_CORNERS_RUN := signoff sim signoff/bomac.toml iq pd loop iout wake wake_held en_level offset follower icmr noise --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --samples 0 -j 6 --out $(DATASHEET)/corners
+DATASHEET_MISMATCH_RUN := signoff sim signoff/bomac.toml iq offset --samples 50 -j 6 --out $(DATASHEET)/mismatch
+DATASHEET_SWEEP_RUN := signoff sim datasheet/bomac_datasheet.toml iout_sweep -j 6 --out $(DATASHEET)/iout_sweep
 
+# A row that misses (an open item of signoff/pending) still gives its figures, so the
+# tables are written and the target then exits with the first non-zero status of signoff.
 datasheet: venv gds model
 	mkdir -p $(DATASHEET)
 	rm -f $(DATASHEET)/*.command
 	git log -1 --format=%h -- layout spice benches > $(DATASHEET)/source.commit
 	git status --porcelain --untracked-files=no -- layout spice benches > $(DATASHEET)/source.changes
-	$(DATASHEET_CORNERS_RUN)
-	echo "$(DATASHEET_CORNERS_RUN)" > $(DATASHEET)/corners.command
-	$(DATASHEET_MISMATCH_RUN)
-	echo "$(DATASHEET_MISMATCH_RUN)" > $(DATASHEET)/mismatch.command
-	$(DATASHEET_SWEEP_RUN)
-	echo "$(DATASHEET_SWEEP_RUN)" > $(DATASHEET)/iout_sweep.command
-	python3 -m datasheet.plots $(DATASHEET) doc
-	python3 -m datasheet.table $(DATASHEET) doc/datasheet.rst
+	@status=0; \
+	$(DATASHEET_CORNERS_RUN) || status=$$?; \
+	echo "$(DATASHEET_CORNERS_RUN)" > $(DATASHEET)/corners.command; \
+	$(DATASHEET_MISMATCH_RUN) || { rc=$$?; [ $$status -ne 0 ] || status=$$rc; }; \
+	echo "$(DATASHEET_MISMATCH_RUN)" > $(DATASHEET)/mismatch.command; \
+	$(DATASHEET_SWEEP_RUN) || { rc=$$?; [ $$status -ne 0 ] || status=$$rc; }; \
+	echo "$(DATASHEET_SWEEP_RUN)" > $(DATASHEET)/iout_sweep.command; \
+	python3 -m datasheet.plots $(DATASHEET) doc || exit 1; \
+	python3 -m datasheet.table $(DATASHEET) doc/datasheet.rst || exit 1; \
+	exit $$status
 
 # long records on the model and their checks on the transistors, outside CI
 # The runner writes doc/records.rst even when a record misses a limit or fails, then exits non-zero.

@@ -52,6 +52,18 @@ CHARACTERISTICS = [
      ("row", "wake_up")),
     ("Bias start-up time", "en edge to every bias gate within 1 mV of its final value",
      ("row", "bias_startup")),
+    ("Wake from a held output, excursion", "follower settled at 0.4 V with 20 pF, 1 ms of "
+     "power-down, then en high; out beyond the span from its value at the edge to 0.4 V",
+     ("row", "wake_held_excursion")),
+    ("Wake from a held output, time", "the same, en edge to within 1% of 0.4 V",
+     ("printed", "wake_held", "wake_us", "us")),
+    ("Supply current with en at any level", "en held at 25 levels from 0 V to VDD and "
+     "back, follower at 0.4 V, 20 pF", ("row", "idd_en_level")),
+    ("en switching point, rising (VIH)", "en ramped from 0 V to VDD in 100 us, en_i rising",
+     ("printed", "en_level", "vih_v", "V")),
+    ("en switching point, falling (VIL)", "en ramped from VDD to 0 V in 100 us, en_i falling",
+     ("printed", "en_level", "vil_v", "V")),
+    ("en hysteresis", "VIH - VIL", ("printed", "en_level", "hysteresis_mv", "mV")),
 ]
 
 

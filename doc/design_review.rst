@@ -202,7 +202,10 @@ Ten faults were reported, two of them serious.
      - The mirror in two rows of six, the NMOS array in four rows with equal
        counts of each sink.
      - The drawn core's area (bomac.area_um2): 23,448 um², 178.6 um by
-       131.3 um, with the NMOS array as one row of upright fingers.
+       131.3 um, with the NMOS array as one row of upright fingers; 27,787
+       um², 178.6 um by 155.6 um, since the ready block and the Schmitt
+       enable were drawn (``signoff run signoff/bomac_core.toml -j 6 --out
+       build/lead/core4``).
    * - Nine devices (switches and clamps) had no place, and several of them
        sit on gp and gn.
      - minor
@@ -274,7 +277,8 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        on vabp and vabn. fp2 and fn2 are held at the rails while disabled.
      - Row wake_held_excursion: 10.6 mV at tt and 8.7 to 20.5 mV elsewhere on
        the extracted core, 97 mV before the change. Open in signoff/pending
-       after three attempts (doc/failures.rst). Fault wake_sequence.
+       after the attempts recorded in doc/failures.rst, which also give its two
+       causes. Fault wake_sequence.
    * - Making the release wait for the bias puts bias start-up and slewing in
        series, and the bias took 7.0 to 8.2 us against its 6 us budget.
      - minor
@@ -285,8 +289,12 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
    * - Reviewer: the held-output wake misses 4 mV at three corners (24.8 mV at
        ss_1p08V_0C on the schematic), and no row judged it.
      - serious
-     - The row wake_held_excursion was added with the bench. The kick comes
-       from gp and gn leaving the rails while stage 1 is saturated; not cured.
+     - The row wake_held_excursion was added with the bench. Not cured. Its
+       two causes, found since (doc/failures.rst): fp2 and fn2, held at the
+       rails, return through Cc by amounts that differ by V(fn2) -
+       Vsd(MP_mir2), -47 to +95 mV over the corners, which the fold-node bias
+       sets; and with that charge balanced by an ideal source, gn overshoots
+       as the floating pair turns on (15 mV at tt).
      - Row wake_held_excursion, open in signoff/pending.
    * - Reviewer: ready rises with the sinks at 73 to 76% of their final
        current, below the tail's 1.2 uA.
@@ -308,15 +316,19 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
    * - Reviewer: the en_level bench stops at the turn-on on the schematic at tt
        and ss_1p08V_0C, with too small a time step on ibias.
      - minor
-     - None on the schematic. On the extracted core, whose wiring loads ibias,
-       it runs at every corner.
+     - None on the schematic. The step collapses as the comparator's output
+       crosses its inverter's threshold at the en_i edge (build/dev/base). On
+       the extracted core, whose wiring loads ibias, it runs at every corner.
      - ``signoff sim signoff/bomac.toml en_level --schematic --corner
        tt,ss_1p08V_0C --out build/dev/enl``; open in signoff/pending.
    * - Reviewer: the release is a live comparison, so a 1 us dip of the bench
        reference clamped the gates again and moved out by 63 mV.
      - minor now
      - None. Every latch tried stopped the enabled operating point converging
-       at ss_1p08V_0C (doc/failures.rst).
+       at ss_1p08V_0C; with the solver options now in use they converge without
+       mismatch, but 1 to 10 of 50 mismatch samples at ss_1p08V_0C still fall
+       back to a transient operating point, and so does a comparator with
+       hysteresis (doc/failures.rst).
      - Open in signoff/pending.
    * - Reviewer: VIL is 0.285 VDD at fs, 1.08 V, 0 C, and the power-down
        current at ff_1p32V_70C rises with en to 78 nA at 0.33 V.

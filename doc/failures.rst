@@ -336,6 +336,51 @@ model testbenches, and adding any one resistor anywhere could flip it. vntol of
 an open-loop copy in one circuit. Those two now solve their operating points in
 separate decks (benches/model_stage.sp and benches/model_drive.sp, build/dev/m2).
 
+**Anti-windup and steering did not cure the held-output wake.** These were
+single-deck schematic experiments on copies of the wake_held run folders, at the four
+locked corners. An NMOS clamp from fn2 (gate on vbnc) that kept it off the rail
+while gp and gn were clamped took ss_1p08V_0C to 0.01 to 2.8 mV but left 9 to 12 mV
+of offset in the loop. Balanced clamps on fn1 and fn2 (0.15/4 um) gave 0.01 mV at
+ss_1p08V_0C but 12.8 mV at tt and 26.7 mV at ss_1p08V_70C. Steering the drains of
+MP_cas2 and MN_cas2 to d1 until ready gave 5.6 to 52 mV. With no holds on fp2 and
+fn2 at all the output moved 1.4 mV at tt, 8.5 mV at ss_1p08V_70C, 9.1 mV at
+ff_1p32V_70C and 51 mV at ss_1p08V_0C.
+
+**Two causes remain, and they cancel only at tt.** The holds put fp2 at vdd and
+fn2 at vss, so on release fp2 falls by Vsd(MP_mir2) and fn2 rises to its operating
+level, and the net charge through the two 5 pF capacitors moves out by about
+Cc (V(fn2) - Vsd(MP_mir2)) / 30 pF. The schematic operating points give V(fn2) -
+Vsd(MP_mir2) of +28 mV at tt, +95 mV at ss_1p08V_0C, +5 mV at ss_1p08V_70C and
+-47 mV at ff_1p32V_70C (``signoff sim signoff/bomac.toml wake_held en_level --corner
+tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --schematic -j 8 --out build/dev/base``:
+24.9, 16.9 and 9.6 mV at the last three, 0.6 mV at tt). An ideal source in the
+foot of the NMOS cascode bias that set V(fn2) equal to Vsd(MP_mir2) at each corner,
+a test of the cause and not a design, took ss_1p08V_0C to 1.1 mV, and the entry
+kick with it, but gave 15.1 mV at tt, 19.5 mV at ss_1p08V_70C and 8.9 mV at
+ff_1p32V_70C: once the charge balances, gn overshoots its operating level as the
+floating pair turns on and the NMOS output pulls out down. The fold-node bias is
+therefore one cause, and its cure belongs with the replica bias that holds the
+sinks at a fixed margin over their Vdsat. Retiming the floating pair's soft start
+moved the second cause about but did not remove it: 0.5 pF on vabn against 1 pF on
+vabp gave 2.9 mV at tt but 16.2 mV at ss_1p08V_0C, 0.25 pF gave 16.8 mV at tt, and
+1 pF or 2 pF on both left 21 to 25 mV at ss_1p08V_0C. With that ideal source in
+place, an NMOS gate of 3.5 or 7 um² on gn, to give gn the gate capacitance that gp
+has, left tt at 14.7 and 14.9 mV; holding the gate clamps 6 us past the edge, so
+that they let go after the soft start, gave 77 mV at tt and 618 mV at
+ss_1p08V_0C, because the biased floating pair then ran between the clamps.
+
+**Latches still fail the operating point under mismatch.** With the solver
+options above, the latch that cuts the comparator's pull-up and adds a keeper
+converged at the four corners without mismatch (``signoff sim signoff/bomac.toml
+wake_held wake iq en_level --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C
+--schematic -j 8 --out build/dev/latch1``) but fell back to a transient operating
+point in 1 of 50 mismatch samples at ss_1p08V_0C. The pull-up cut alone failed 3 of
+50 (build/dev/iq_cut), the keeper alone 10 of 50 (build/dev/iq_keep), and a
+comparator with hysteresis, two of its three pull-up units cut by ready, 7 of 50 at
+ss_1p08V_0C and 2 of 50 at ss_1p08V_70C (build/dev/iq_hys). The unlatched
+comparator converged in all 50 (build/dev/base_iq). The hold until en falls stays
+in signoff/pending.
+
 **The bias start-up took 6.6 us on the extracted core.** With 200 nA from two PMOS
 units into the sinks' reference the bias settled in 5.6 to 6.6 us (build/dev/e1),
 against the 6 us budget. MP_up now has four units, 400 nA into four fingers of

@@ -4,23 +4,25 @@ BOMAC core layout
 The core is drawn by ``layout/bomac.py`` into ``build/gds/bomac.gds`` (``make
 gds``). Every transistor is a PCell of the kit, with one instance for each
 finger of the matched arrays, and the script places and wires them for this
-core alone. The drawn macro is 178.6 um by 131.3 um. The area that counts is
-``bomac.area_um2`` from the LVS check, 23,448 um² in the run listed under
+core alone. The drawn macro is 178.6 um by 155.6 um. The area that counts is
+``bomac.area_um2`` from the LVS check, 27,787 um² in the run listed under
 Results.
 
 Floorplan
 ---------
 
 The transistors sit in horizontal rows on the left, and the two Miller
-capacitors are stacked on the right. vss runs along the bottom edge and vdd
-along the top edge, each a 3 um Metal2 rail across the whole macro::
+capacitors are stacked on the right, with the two soft-start capacitors above
+them. vss runs along the bottom edge and vdd along the top edge, each a 3 um
+Metal2 rail across the whole macro::
 
      vdd ─────────────────────────────────────────────────────────────
-    │                        top mirror, row 2        │              │
-    │                        top mirror, row 1        │    Cc_p      │
-    │ PMOS bias array            input pair           │   (ring)     │
-    │                PMOS row: enable, bias, fold, class-AB, output  │
-    │                NMOS row: enable, bias, fold, class-AB, output ──┼── out
+    │                        top mirror, row 2        │ Cab_p  Cab_n │
+    │                        top mirror, row 1        │              │
+    │ PMOS bias array            input pair           │    Cc_p      │
+    │   PMOS row: enable, ready, bias, fold, class-AB, output  (ring) │
+    │ long NMOS: enable, reference diode and mirror, ready sinks     │
+    │   NMOS row: enable, ready, bias, fold, class-AB, output ───────┼── out
     │                                                 │    Cc_n      │
     │ NMOS array, one row of upright fingers          │   (ring)     │
      vss ─────────────────────────────────────────────────────────────
@@ -57,10 +59,13 @@ would couple about 12 fF into a cascode source.
      - MN_sink1 and MN_sink2 (16 fingers each), MN_ref, MN_ref_mir, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers standing upright, in four groups with a dummy at each end of every group
      - substrate, a ptap strip under the row
    * - NMOS row
-     - MN_inv1, MN_inv2; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_bnc_foot, MN_bnc, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_gn_clamp, MN_out with MN_d1
+     - MN_in, MN_inv1, MN_inv2; MN_det_sw, MN_ready, MN_ready_b; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_bnc_foot, MN_bnc, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_fn2_hold, MN_gn_clamp, MN_out with MN_d1
+     - substrate, a ptap strip under the row
+   * - long NMOS row
+     - MN_bot and MN_fb of the Schmitt trigger (0.15 um wide, 24 and 16 um long); MN_ref_mir and MN_ref_in; the four fingers of MN_det, all 1 um by 10 um fingers standing upright like the array's
      - substrate, a ptap strip under the row
    * - PMOS row
-     - MP_inv1, MP_inv2; MP_vbp_clamp, MP_ref_sw, MP_vbpc_clamp, MP_bpc; MP_d1_clamp, MP_cas1, MP_cas2; MP_vabp_clamp, MP_ab with MP_d2; MP_gp_clamp, MP_out with MP_d1
+     - MP_top, MP_in, MP_fb, MP_inv1, MP_inv2; MP_det_rst, MP_ready, MP_ready_b; MP_up (4) interleaved with MP_det (3), 0.5 um by 2 um fingers; MP_vbp_clamp, MP_ref_sw, MP_vbpc_clamp, MP_bpc; MP_d1_clamp, MP_cas1, MP_cas2; MP_vabp_clamp, MP_ab with MP_d2; MP_fp2_hold, MP_gp_clamp, MP_out with MP_d1
      - n-well, an ntap between groups
    * - bias and pair
      - MP_tail (12), MP_nstack (2), MP_ref and MP_bnc, all 0.5 um by 2 um fingers; then MP_in1 and MP_in2, 8 fingers each of 5 um by 0.8 um
@@ -130,8 +135,8 @@ NMOS array
     fingers that make vbn and mirror it. The row holds four groups side by
     side, and each group holds four fingers of MN_sink1 and four of MN_sink2 as
     ``1 2 2 1`` on both sides of its reference fingers (``2 1 1 2`` in the
-    second and fourth groups): MN_ref in the first group, MN_ref_mir in the
-    second, the two fingers of MN_pstack in the third and MN_bpc in the fourth.
+    second and fourth groups): two fingers of MN_ref in each of the first two
+    groups, the two fingers of MN_pstack in the third and MN_bpc in the fourth.
     Each group has a dummy at both ends. Every finger is 1 um by 10 um, all in
     the same orientation at a pitch of 2.21 um, so the ratio of 16 is a count
     of identical units and the centroids of MN_sink1 and MN_sink2 coincide in
@@ -183,6 +188,12 @@ in the gap between the rings. That Metal5 bar carries out to the left to the out
 riser and to the right to the out port on Metal3. No other wire crosses a
 capacitor.
 
+Cab_p and Cab_n, the soft start of the floating pair (0.5 pF each, cap_cmim
+18.2 um by 18.2 um), sit side by side above Cc_p, under the vdd rail. Their
+top plates are vabp and vabn and reach the class-AB stacks on Metal4. Their
+bottom plates return to vdd, and each rises on a Metal5 bar straight into the
+rail, so the capacitors add no wire to any other net.
+
 Sensitive nets
 --------------
 
@@ -200,24 +211,27 @@ capacitance helps: removing the coupling from vabn to vbnc or to nab, or from
 vabp to gn, lowers the margin. No shield wire is run beside the sensitive
 nets, because a shield adds its own capacitance to the node.
 
-The capacitance of each net in Magic's extraction (the sum of every capacitor
-on the net in ``build/extracted/bomac.spice`` from ``signoff extract
-signoff/bomac_core.toml``, the netlist of ``build/helper-l2/loop8``) against the
-wire load that the schematic assumed:
+The capacitance of each net in Magic's extraction of the present layout (the sum
+of every capacitor on the net in build/datasheet/corners/netlists/bomac.spice,
+the netlist that ``make datasheet`` extracted on 2026-12-25) against the wire
+load that the schematic assumed, with the figures of the layout before the
+enable, ready and soft-start devices (``build/helper-l2/loop8``) beside them:
 
-=====  ==============  =============  ==============================================
-Net    Extracted (fF)  Assumed (fF)   Largest parts
-=====  ==============  =============  ==============================================
-gp     13.2            15             vss 3.5, vdd 3.0, gn 2.2, nab 1.1
-gn     12.0            15             vss 5.2, gp 2.2, nab 0.9, vabn 0.7
-fp2    46.6            10             vdd 16.0, vss 12.7, fp1 7.5, d1 4.7
-fn2    50.2            10             vss 24.1, fn1 5.5, out 4.0, tail 3.6
-fn1    28.8            none           vss 10.6, fn2 5.5, tail 3.7, d1 2.1
-out    83.4            40             vss 69.4, fn2 4.0, fp2 3.8, vdd 3.0
-=====  ==============  =============  ==============================================
+=====  ==============  ========  =============  ==============================================
+Net    Extracted (fF)  Before    Assumed (fF)   Largest parts
+=====  ==============  ========  =============  ==============================================
+gp     15.2            13.2      15             vss 5.0, vdd 3.2, gn 2.6, nab 1.1
+gn     14.2            12.0      15             vss 5.7, gp 2.6, vabp 1.1, nab 0.9
+fp2    46.1            46.6      10             vdd 16.5, vss 14.9, d1 4.4, out 3.8
+fn2    56.4            50.2      10             vss 27.4, fn1 5.6, out 3.9, tail 3.6
+fn1    31.6            28.8      none           vss 11.4, fn2 5.6, tail 3.7, d1 2.9
+out    84.2            83.4      40             vss 70.8, fn2 3.9, fp2 3.8, vdd 2.4
+=====  ==============  ========  =============  ==============================================
 
-fn1 couples 0.26 fF into vbnc and fn2 0.17 fF. inn carries 18.7 fF, of which
-2.8 fF goes to inp and 0.4 fF to vbp. fn2 is longer than fn1 because its riser
+gp now carries 0.2 fF more than the schematic assumed; the loop rows, which run on
+this extraction, hold (gain margin 18.7 dB worst in the datasheet's run). fn1
+couples 0.24 fF into vbnc and fn2 0.14 fF. inn carries 18.9 fF, of which
+2.8 fF goes to inp and 0.3 fF to vbp. fn2 is longer than fn1 because its riser
 also reaches Cc_n, and out because its Metal5 bar runs from the output devices
 to the capacitors. The risers of fp1 and fp2 run side by side, which costs
 nothing measurable: in the loop deck of ``build/helper-l2/loop6``, removing
@@ -256,32 +270,32 @@ the drawn GDS.
 Results
 -------
 
-From ``signoff run signoff/bomac_core.toml -j 5 --out build/lead/core2`` on
-2026-12-25, except the gain margin,
-which is from ``signoff sim signoff/bomac.toml loop -j 3 --out
-build/helper-l2/loop8all`` on the same extraction:
+From ``signoff run signoff/bomac_core.toml -j 6 --out build/lead/core4`` on
+2026-12-25, which ends SIGNOFF PASS, except the gain margin, which is from the
+corners run of ``make datasheet`` on the same drawing (build/datasheet/corners,
+doc/datasheet.rst):
 
 =============================  ===================================================
 Check                          Result
 =============================  ===================================================
 DRC (kit's KLayout deck)       no errors
 LVS (Magic and netgen)         match
-bomac.area_um2                 23,448
-ugb, 20 pF, extracted core     289.7 kHz tt, 283.6 kHz ss_1p08V_0C,
-                               228.3 kHz ss_1p08V_70C, 280.7 kHz ff_1p32V_70C
-gain margin, extracted core    19.7 dB worst (tt, 5 pF, sink state), against
-                               10.7 dB before the wiring changes
-                               (``build/helper-l2/loop0``)
-lu_b_max_um                    9.41 (at most 20)
+bomac.area_um2                 27,787 (178.6 um by 155.6 um)
+ugb, 20 pF, extracted core     290.4 kHz tt, 284.2 kHz ss_1p08V_0C,
+                               228.7 kHz ss_1p08V_70C, 281.6 kHz ff_1p32V_70C
+gain margin, extracted core    18.7 dB worst (tt, 5 pF)
+lu_b_max_um                    14.7 (at most 20)
 wide_space_margin_um           0.06 (at least 0), Metal2 tracks 0.30 um apart
                                beside a 0.6 um track, against 0.24 um (Mn.e)
 =============================  ===================================================
 
-At ff_1p32V_0C the gain margin of the extracted core is 17.5 dB (``signoff sim
-crossings/bomac_crossings.toml loop --corner ff_1p32V_0C -j 3 --out
-build/helper-l2/ff0c``). With every extracted wiring capacitor removed from the
-tt 5 pF deck of ``build/helper-l2/loop7`` the gain margin is 20.1 dB, so the
-wiring now costs about 0.3 dB of it.
+At ff_1p32V_0C the gain margin of the extracted core is 16.5 dB (the crossings
+run of ``make crossings`` on 2026-12-25, doc/crossings.rst). On the earlier
+drawing of 23,448 um², before the ready block and the enable's Schmitt trigger
+were added, the gain margin was 19.7 dB at tt, and with every extracted wiring
+capacitor removed from the tt 5 pF deck of ``build/helper-l2/loop7`` it was
+20.1 dB, so the wiring then cost about 0.3 dB of it; that comparison was not run
+again on this drawing.
 
 The rules testbench runs ``layout/rules.py`` on the GDS with the extracted
 netlist beside it. The netlist's subcircuit names the cell that is measured, and

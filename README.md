@@ -138,7 +138,7 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 | inp, inn | input | 0 V to VDD - 0.65 V |
 | out | output | within 150 mV of each rail at 50 uA; floating when en is low |
 | ibias | input | 100 nA sunk into the pin from the bench reference |
-| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.69 VDD, VIL 0.29 to 0.35 VDD (en_level bench, extracted layout) |
+| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.69 VDD, VIL 0.28 to 0.35 VDD (en_level bench, extracted layout, make check of 2026-12-25) |
 
 ## Layout of the tree
 

@@ -1,8 +1,6 @@
 """Model testbench: the transistors' block runs, the model card, the model in the same loop."""
 
-import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -14,7 +12,7 @@ from .benches import (BIAS_NODES, WAKE_BAND, check_log, corner_vdd, flat_name, l
 from .errors import MeasureError
 from .fit import (class_ab_current, cmim, first_stage, input_capacitance, knee, lag_time,
                   output_stage, poles)
-from .output import print_figures
+from .output import command_bench
 from .transient import crossing_time, settling_time
 from .wrdata import read_wrdata
 
@@ -250,16 +248,7 @@ def run_bench(folder, header, netlist):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m bomac_meas.model")
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--netlist", required=True)
-    args = parser.parse_args(argv)
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            print(f"model: {path}: no such file", file=sys.stderr)
-            return 1
-    return print_figures("model", lambda: run_bench(os.environ.get("SIGNOFF_DIR", "."),
-                                                    args.header, args.netlist))
+    return command_bench("model", run_bench, argv)
 
 
 if __name__ == "__main__":

@@ -131,7 +131,8 @@ testbenches at the crossings and with mismatch at tt, and found the faults below
      - doc/operating_point.rst at the four locked corners: every signal-path
        device at least 50 mV above Vdsat at ss_1p08V_0C, and at least 48 mV at
        tt (MN_cas2). Follower error at ff_1p32V_70C 2.76 mV and DC gain
-       72.4 dB. Open in signoff/pending (fold_margin).
+       72.4 dB. Open in signoff/pending (fold_margin); now judged by the row
+       vds_margin_mv (Room for the signal path, below).
    * - ``make check`` in a fresh clone stopped with "No module named pytest".
      - serious
      - ``make check`` builds build/venv from requirements.txt itself, and
@@ -276,16 +277,19 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        copy and a vbp copy, and the floating pair turns on slowly through 0.5 pF
        on vabp and vabn. fp2 and fn2 are held at the rails while disabled.
      - Row wake_held_excursion: 10.6 mV at tt and 8.7 to 20.5 mV elsewhere on
-       the extracted core, 97 mV before the change. Open in signoff/pending
-       after the attempts recorded in doc/failures.rst, which also give its two
-       causes. Fault wake_sequence.
+       the extracted core, 97 mV before the change, and 3.6 mV at tt, 5.6 mV at
+       ss_1p08V_0C, 3.7 mV at ss_1p08V_70C and 0 at ff_1p32V_70C since the
+       fold-node bias tracks the sinks' Vdsat (``make check`` of 2026-12-25).
+       Open in signoff/pending after the attempts recorded in doc/failures.rst,
+       which also give its causes. Fault wake_sequence.
    * - Making the release wait for the bias puts bias start-up and slewing in
        series, and the bias took 7.0 to 8.2 us against its 6 us budget.
      - minor
      - ibias enters one small diode, so vbp comes up first, and MP_up drives
        400 nA into four fingers of the sinks' reference, four times the old
        charging current on vbn.
-     - wake bench at every corner: bias_us 4.0 to 5.7 us, wake_us 6.9 to 8.1 us.
+     - wake bench at every corner: bias_us 4.2 to 5.8 us, wake_us 6.4 to 8.1 us
+       (``make check`` of 2026-12-25).
    * - Reviewer: the held-output wake misses 4 mV at three corners (24.8 mV at
        ss_1p08V_0C on the schematic), and no row judged it.
      - serious
@@ -294,8 +298,10 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        rails, return through Cc by amounts that differ by V(fn2) -
        Vsd(MP_mir2), -47 to +95 mV over the corners, which the fold-node bias
        sets; and with that charge balanced by an ideal source, gn overshoots
-       as the floating pair turns on (15 mV at tt).
-     - Row wake_held_excursion, open in signoff/pending.
+       as the floating pair turns on (15 mV at tt). The NMOS cascode bias now
+       tracks the sinks' Vdsat, which brings V(fn2) - Vsd(MP_mir2) to +15 to
+       +26 mV and cures the first cause (Room for the signal path, below).
+     - Row wake_held_excursion, open in signoff/pending at ss_1p08V_0C.
    * - Reviewer: ready rises with the sinks at 73 to 76% of their final
        current, below the tail's 1.2 uA.
      - serious
@@ -340,6 +346,62 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
      - None. It was there before these changes, and the follower rows hold
        (2.94 mV worst against 5 mV).
      - Rows follower and input_range.
+
+Room for the signal path
+------------------------
+
+The design review's cases on the fold nodes (the sinks in triode at
+ff_1p32V_70C) and on the PMOS cascodes were taken up with a row that measures
+every signal-path device. The command testbench vds_margin takes the operating
+point of the follower at 0.4 V on the extracted core at each corner and prints
+the least Vds - Vdsat over the input pair, sinks, cascodes, top mirror, floating
+pair and output pair, and the row vds_margin_mv asks for 50 mV. Extracted figures
+are from ``make check`` of 2026-12-25 (build/signoff/bomac), the schematic ones
+from doc/operating_point.rst, which comes from the same code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At ff_1p32V_70C the fold nodes sat at the foot diode's Vgs, 0.13 to
+       0.16 V, against the sinks' Vdsat of 0.15 V: MN_sink2 was 18 to 20 mV
+       into triode, and the DC gain fell to 71.5 dB there.
+     - minor
+     - The NMOS cascodes are biased from one long diode at about 60 times
+       their current density, so the fold nodes sit at a difference of two
+       Vgs, 0.16 to 0.22 V at every corner and 20 to 70 mV above the sinks'
+       Vdsat. MN_out went from W/L 32 to 18 to give MN_cas2 room above them.
+     - Row vds_margin_mv, with the NMOS side at 13 mV or more (MN_cas2 at
+       ff_1p32V_70C). DC gain at ff_1p32V_70C 77.8 dB against 71.5 dB, and
+       follower error there 1.84 mV against 2.94 mV, both before from the
+       previous ``make check`` (72.4 dB and 2.76 mV in earlier sign-off runs).
+       Open in signoff/pending.
+   * - The PMOS cascodes cannot keep 50 mV while gp sits one Vsg(MP_out)
+       below vdd: Vsd(MP_cas2) = Vsg(MP_out) - Vsd(MP_mir2), and Vsd(MP_cas1)
+       = Vsg(MP_mir) - Vsd(MP_mir), 0.111 and 0.119 V at ff_1p32V_70C.
+     - serious
+     - MP_bpc at 2.5 um splits the room evenly between the top mirror and
+       the cascodes. Raising Vsg(MP_out) with a shorter or narrower device
+       took the floating pair into triode at ss_1p08V_0C, where the 1.08 V
+       supply carries both output Vgs and the floating pair's Vds, and the
+       mirror at a higher density gained nothing (doc/failures.rst, three
+       attempts).
+     - Row vds_margin_mv: 10.1 mV at ff_1p32V_70C, 32 mV at tt, 43 mV at
+       ss_1p08V_0C and 49 mV at ss_1p08V_70C, each on MP_mir2. Open in
+       signoff/pending.
+   * - With MN_out at W/L 9, sinking 20 uA into 20 kOhm at ss_1p08V_0C left
+       the floating pair 15 mV of Vds, and the operating point of the loop
+       testbench there fell back to a transient operating point.
+     - serious
+     - MN_out at W/L 18, where the floating pair keeps 54 mV in that state.
+       The vbnc diode is 0.15/21 um, at which every testbench converges at
+       ss_1p08V_0C (doc/failures.rst).
+     - Rows ugb, phase_margin and gain_margin at ss_1p08V_0C, and
+       input_range there.
 
 Planted faults
 --------------

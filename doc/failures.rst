@@ -99,8 +99,8 @@ Seen at other corners
 long foot diode's Vgs, which falls to 0.12 to 0.15 V there, while the sinks' Vdsat
 stays near 0.15 V, so their gain drops to 10 to 23 (a one-off operating point of the
 icmr circuit with the inputs at 0 V, not kept in the tree). Every binding row still holds
-at that corner, but the DC gain falls to 73.7 dB. The fold-node bias is to be made
-to track the sinks' Vdsat when the corners are closed.
+at that corner, but the DC gain falls to 73.7 dB. The fold-node bias now tracks the
+sinks' Vdsat (Fold-node margins at ff_1p32V_70C, below).
 
 Bias network
 ------------
@@ -149,6 +149,62 @@ MN_cas2 is now at +48 mV at tt, MP_cas2 at +31 mV at ss_1p08V_70C and -9 mV at
 ff_1p32V_70C (``python3 sizing/operating_point.py``). Every binding row still
 holds on the extracted core (follower error 2.76 mV, DC gain 72.4 dB at
 ff_1p32V_70C in ``signoff run signoff/bomac.toml -j 5 --out build/lead/final``).
+
+**The fold-node cure could not reach 50 mV on every device.** The row
+vds_margin_mv now holds the least Vds - Vdsat of the input pair, sinks,
+cascodes, top mirror, floating pair and output pair on the extracted core. It
+started at -20 mV (MN_sink2 at ff_1p32V_70C). The supply sets the limit at
+ss_1p08V_0C, where VDD = 1.08 V has to carry Vsg(MP_out), the floating pair's
+Vds and Vgs(MN_out) in series, while at ff_1p32V_70C each output Vgs must exceed
+two Vdsat and 100 mV, about 0.35 V, for the sinks, the cascodes and the mirror
+below and above it. The output devices' Vgs is 0.12 to 0.15 V higher at
+ss_1p08V_0C than at ff_1p32V_70C, so the floating pair is left with about 40 mV
+less than its own 0.15 V there. Three attempts, each on the schematic with
+``python3 sizing/operating_point.py --corner`` at the four locked corners on an
+edited copy of the netlists and the iout testbench at ss_1p08V_70C (runs not
+kept):
+
+1. The NMOS cascodes biased from one long diode at about 60 times their
+   current density (0.15/21 um) instead of a diode on a foot, MN_out from W/L
+   32 to 18, and MP_bpc from 3.5 to 2.5 um. The fold nodes now sit 20 to 70 mV
+   above the sinks' Vdsat at every corner, the NMOS side keeps at least 13 mV,
+   and the least margin rose to +10 mV (the top mirror at ff_1p32V_70C, with
+   both PMOS cascodes at +17 mV). Kept. MN_out at W/L 9 first gave the NMOS
+   side 28 mV, but when sinking 20 uA into 20 kOhm at ss_1p08V_0C gn then rose
+   to 0.71 V, 15 mV under gp, and on the extracted core one operating point of
+   the loop testbench there fell back to a transient operating point
+   (an earlier ``make check`` of 2026-12-25, whose build/signoff/bomac was
+   overwritten by the next). At W/L 18 the floating pair
+   keeps 54 mV in that state and every loop run converges.
+2. Sinks and every vbn mirror on a 1/2 um finger instead of 1/10 um, so their
+   Vdsat falls by 15 mV. The least margin rose to +15 mV, but the DC gain at tt
+   fell from 82.4 to 75.5 dB and the noise at 1 kHz rose from 230 to
+   328 nV/rtHz, because the sinks' output resistance and area fell five times.
+   Reverted.
+3. Raising Vsg(MP_out) with a shorter or narrower output PMOS, and the top
+   mirror's Vsg with a higher current density. MP_out at 2/0.13 um, 2/0.18 um
+   and 3/0.25 um took the floating pair to -51, -33 and -9 mV at ss_1p08V_0C
+   (and the source current at ss_1p08V_70C from 106 to 89, 68 and 77 uA). The
+   mirror at 21/6, 14/6 and 42/12 um gave +4, -6 and +3 mV, and 14 um PMOS
+   cascodes 0 mV. Reverted.
+
+**The operating point at ss_1p08V_0C sits on a knife edge.** With the vbnc
+diode at 0.15/20 um, the icmr testbench's operating point at the top of the input
+range fell back to a transient operating point at ss_1p08V_0C on the extracted
+core, while 0.15/19 and 0.15/21 um converged there. A direct Newton solve of that deck
+runs into NaN (ngspice names ibias), so every enabled deck at that corner needs
+gmin or source stepping, and which of them completes changes with any small
+edit. reltol=1e-3 made every deck converge, but it moved the held-output wake
+from 4.0 to 12.3 mV at tt (0.15/20 um), while 1e-5 agreed with 1e-4 within 0.6 mV, so the
+transients need 1e-4 and it stays. A nodeset on ready made more decks fail, and
+the model's decks have no such node. The diode is 0.15/21 um, at which every deck
+converges at the four corners (build/dev/l21 and ``make check``). The cause is not
+removed, so a later size change must be checked at ss_1p08V_0C first.
+
+With attempt 1 the extracted core keeps +9.8 mV at ff_1p32V_70C, +31 mV at tt,
++43 mV at ss_1p08V_0C and +49 mV at ss_1p08V_70C (``signoff sim
+signoff/bomac.toml vds_margin --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C
+-j 4 --out build/dev/vds1``). The row stays in signoff/pending with that figure.
 
 Drawing the core
 ----------------
@@ -368,6 +424,22 @@ place, an NMOS gate of 3.5 or 7 um² on gn, to give gn the gate capacitance that
 has, left tt at 14.7 and 14.9 mV; holding the gate clamps 6 us past the edge, so
 that they let go after the soft start, gave 77 mV at tt and 618 mV at
 ss_1p08V_0C, because the biased floating pair then ran between the clamps.
+
+**The fold-node bias removed the first cause, and a dip remains.** With the
+NMOS cascodes biased from one long diode (Fold-node margins at ff_1p32V_70C,
+above), V(fn2) - Vsd(MP_mir2) is +15 to +26 mV at every corner instead of -47
+to +95 mV, and the held-output wake on the extracted core fell to 4.1 mV at tt,
+5.9 mV at ss_1p08V_0C, 4.1 mV at ss_1p08V_70C and 0 at ff_1p32V_70C (``make
+check`` of 2026-12-25). What is left is a dip below the held value while the
+floating pair turns on: gp falls and takes fp2 with it about 0.5 us before gn
+and fn2 rise (at ss_1p08V_0C fp2 moves -0.13 V while fn2 moves +0.06 V). A MIM
+capacitor from gp to vdd, tried in copies of the extracted wake_held decks (with
+the vbnc diode at 0.15/20 um),
+slows gp and moves the worst corner about: 0.05 pF left 3.9 mV at ss_1p08V_0C,
+0.1 pF left 2.3 mV, and 0.12 pF gave 7.2 mV at tt, so the cure sits on a steep
+edge, and at 0.1 pF the gain margin at 5 pF fell from 20 to 12 dB (copies of the
+loop decks at the four corners). A capacitor from gp to gn, which the loop does
+not see, gave 6.1 mV at ss_1p08V_0C. Neither was kept.
 
 **Latches still fail the operating point under mismatch.** With the solver
 options above, the latch that cuts the comparator's pull-up and adds a keeper

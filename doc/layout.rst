@@ -21,7 +21,7 @@ Metal2 rail across the whole macro::
     │                        top mirror, row 1        │              │
     │ PMOS bias array            input pair           │    Cc_p      │
     │   PMOS row: enable, ready, bias, fold, class-AB, output  (ring) │
-    │ long NMOS: enable, reference diode and mirror, ready sinks     │
+    │ long NMOS: enable, vbnc diode, reference diode, ready sinks    │
     │   NMOS row: enable, ready, bias, fold, class-AB, output ───────┼── out
     │                                                 │    Cc_n      │
     │ NMOS array, one row of upright fingers          │   (ring)     │
@@ -59,10 +59,10 @@ would couple about 12 fF into a cascode source.
      - MN_sink1 and MN_sink2 (16 fingers each), MN_ref, MN_ref_mir, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers standing upright, in four groups with a dummy at each end of every group
      - substrate, a ptap strip under the row
    * - NMOS row
-     - MN_in, MN_inv1, MN_inv2; MN_det_sw, MN_ready, MN_ready_b; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_bnc_foot, MN_bnc, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_fn2_hold, MN_gn_clamp, MN_out with MN_d1
+     - MN_in, MN_inv1, MN_inv2; MN_det_sw, MN_ready, MN_ready_b; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_fn2_hold, MN_gn_clamp, MN_out with MN_d1
      - substrate, a ptap strip under the row
    * - long NMOS row
-     - MN_bot and MN_fb of the Schmitt trigger (0.15 um wide, 24 and 16 um long); MN_ref_mir and MN_ref_in; the four fingers of MN_det, all 1 um by 10 um fingers standing upright like the array's
+     - MN_bot and MN_fb of the Schmitt trigger (0.15 um wide, 24 and 16 um long); MN_bnc, the vbnc diode (0.15 um by 21 um); MN_ref_mir and MN_ref_in; the four fingers of MN_det, all 1 um by 10 um fingers standing upright like the array's
      - substrate, a ptap strip under the row
    * - PMOS row
      - MP_top, MP_in, MP_fb, MP_inv1, MP_inv2; MP_det_rst, MP_ready, MP_ready_b; MP_up (4) interleaved with MP_det (3), 0.5 um by 2 um fingers; MP_vbp_clamp, MP_ref_sw, MP_vbpc_clamp, MP_bpc; MP_d1_clamp, MP_cas1, MP_cas2; MP_vabp_clamp, MP_ab with MP_d2; MP_fp2_hold, MP_gp_clamp, MP_out with MP_d1
@@ -212,24 +212,24 @@ vabp to gn, lowers the margin. No shield wire is run beside the sensitive
 nets, because a shield adds its own capacitance to the node.
 
 The capacitance of each net in Magic's extraction of the present layout (the sum
-of every capacitor on the net in build/datasheet/corners/netlists/bomac.spice,
-the netlist that ``make datasheet`` extracted on 2026-12-25) against the wire
-load that the schematic assumed, with the figures of the layout before the
-enable, ready and soft-start devices (``build/helper-l2/loop8``) beside them:
+of every capacitor on the net in build/signoff/bomac/netlists/bomac.spice, the
+netlist that ``make check`` extracted on 2026-12-25) against the wire load that
+the schematic assumed, with the figures of the layout before the enable, ready
+and soft-start devices (``build/helper-l2/loop8``) beside them:
 
 =====  ==============  ========  =============  ==============================================
 Net    Extracted (fF)  Before    Assumed (fF)   Largest parts
 =====  ==============  ========  =============  ==============================================
 gp     15.2            13.2      15             vss 5.0, vdd 3.2, gn 2.6, nab 1.1
-gn     14.2            12.0      15             vss 5.7, gp 2.6, vabp 1.1, nab 0.9
+gn     14.1            12.0      15             vss 5.6, gp 2.6, vabp 1.1, nab 0.9
 fp2    46.1            46.6      10             vdd 16.5, vss 14.9, d1 4.4, out 3.8
-fn2    56.4            50.2      10             vss 27.4, fn1 5.6, out 3.9, tail 3.6
-fn1    31.6            28.8      none           vss 11.4, fn2 5.6, tail 3.7, d1 2.9
-out    84.2            83.4      40             vss 70.8, fn2 3.9, fp2 3.8, vdd 2.4
+fn2    56.5            50.2      10             vss 27.2, fn1 5.6, out 4.0, tail 3.6
+fn1    31.7            28.8      none           vss 11.3, fn2 5.6, tail 3.7, d1 3.0
+out    83.9            83.4      40             vss 70.5, fn2 4.0, fp2 3.8, vdd 2.4
 =====  ==============  ========  =============  ==============================================
 
 gp now carries 0.2 fF more than the schematic assumed; the loop rows, which run on
-this extraction, hold (gain margin 18.7 dB worst in the datasheet's run). fn1
+this extraction, hold (gain margin 20.1 dB worst in that run). fn1
 couples 0.24 fF into vbnc and fn2 0.14 fF. inn carries 18.9 fF, of which
 2.8 fF goes to inp and 0.3 fF to vbp. fn2 is longer than fn1 because its riser
 also reaches Cc_n, and out because its Metal5 bar runs from the output devices
@@ -270,10 +270,10 @@ the drawn GDS.
 Results
 -------
 
-From ``signoff run signoff/bomac_core.toml -j 6 --out build/lead/core4`` on
-2026-12-25, which ends SIGNOFF PASS, except the gain margin, which is from the
-corners run of ``make datasheet`` on the same drawing (build/datasheet/corners,
-doc/datasheet.rst):
+From the ``signoff run signoff/bomac_core.toml`` of ``make check`` on
+2026-12-25 (build/signoff/bomac_core), which ends SIGNOFF PASS, except the gain
+margin, which is from the ``signoff run signoff/bomac.toml`` of the same ``make
+check`` (build/signoff/bomac):
 
 =============================  ===================================================
 Check                          Result
@@ -281,18 +281,17 @@ Check                          Result
 DRC (kit's KLayout deck)       no errors
 LVS (Magic and netgen)         match
 bomac.area_um2                 27,787 (178.6 um by 155.6 um)
-ugb, 20 pF, extracted core     290.4 kHz tt, 284.2 kHz ss_1p08V_0C,
-                               228.7 kHz ss_1p08V_70C, 281.6 kHz ff_1p32V_70C
-gain margin, extracted core    18.7 dB worst (tt, 5 pF)
-lu_b_max_um                    14.7 (at most 20)
+ugb, 20 pF, extracted core     290.2 kHz tt, 283.8 kHz ss_1p08V_0C,
+                               228.6 kHz ss_1p08V_70C, 285.4 kHz ff_1p32V_70C
+gain margin, extracted core    20.2 dB worst (tt, 5 pF)
+lu_b_max_um                    15.2 (at most 20)
 wide_space_margin_um           0.06 (at least 0), Metal2 tracks 0.30 um apart
                                beside a 0.6 um track, against 0.24 um (Mn.e)
 =============================  ===================================================
 
-At ff_1p32V_0C the gain margin of the extracted core is 16.5 dB (the crossings
-run of ``make crossings`` on 2026-12-25, doc/crossings.rst). On the earlier
-drawing of 23,448 um², before the ready block and the enable's Schmitt trigger
-were added, the gain margin was 19.7 dB at tt, and with every extracted wiring
+The gain margin of the extracted core at ff_1p32V_0C is in doc/crossings.rst
+(``make crossings``). On the earlier drawing of 23,448 um², before the ready
+block and the enable's Schmitt trigger were added, the gain margin was 19.7 dB at tt, and with every extracted wiring
 capacitor removed from the tt 5 pF deck of ``build/helper-l2/loop7`` it was
 20.1 dB, so the wiring then cost about 0.3 dB of it; that comparison was not run
 again on this drawing.

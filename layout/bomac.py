@@ -624,8 +624,6 @@ def floorplan(library):
         n("MN_vbn_clamp", 0.5, 0.13, ["vss", "vbn"], ["enb_i"]),
         n("MN_ref_cas", 0.4, 0.5, ["ref_m", "ref_d"], ["ibias"]),
         n("MN_bpc_sw", 0.3, 0.13, ["bpc_d", "vbpc"], ["en_i"]),
-        n("MN_bnc_foot", 1.2, 6, ["vss", "bnc_s"], ["bnc_s"]),
-        n("MN_bnc", 0.4, 0.5, ["bnc_s", "vbnc"], ["vbnc"]),
         n("MN_vbnc_clamp", 0.5, 0.13, ["vss", "vbnc"], ["enb_i"]),
         None,
         n("MN_cas1", 2, 0.5, ["fn1", "d1"], ["vbnc"]),
@@ -640,16 +638,18 @@ def floorplan(library):
         None,
         n("MN_fn2_hold", 0.3, 0.13, ["vss", "fn2"], ["ready_b"]),
         n("MN_gn_clamp", 0.5, 0.13, ["vss", "gn"], ["ready_b"]),
-        n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
-        n("MN_d1", 2.08, 0.13, ["vss", "nstack"], ["nstack"]),
-        n("MN_out", 2.08, 0.13, ["vss", "out"], ["gn"]),
+        n("MN_out", 1.15, 0.13, ["vss", "out"], ["gn"]),
+        n("MN_d1", 1.15, 0.13, ["vss", "nstack"], ["nstack"]),
+        n("MN_out", 1.15, 0.13, ["vss", "out"], ["gn"]),
     ], False, order_gates=["gn"], order_drains=["out", "gp", "gn", "fn1", "fn2"], right=True))
 
-    # long NMOS: the enable's starved devices, the reference diode and its mirror, and the
-    # ready comparator's sinks, all beside each other's kind
+    # long NMOS: the enable's starved devices, the vbnc diode, the reference diode and its
+    # mirror, and the ready comparator's sinks, all beside each other's kind
     rows.append(Row("long", [
         n("MN_bot", 0.15, 24, ["vss", "x"], ["en"]),
         n("MN_fb", 0.15, 16, ["x", "vdd"], ["s"]),
+        None,
+        n("MN_bnc", 0.15, 21, ["vss", "vbnc"], ["vbnc"]),
         None,
         finger("MN_ref_mir", "ref_m", "vbn_in"),
         finger("MN_ref_in", "vbn_in", "vbn_in"),
@@ -684,7 +684,7 @@ def floorplan(library):
         p("MP_vbp_clamp", 0.5, 0.13, ["vdd", "vbp"], ["en_i"]),
         p("MP_ref_sw", 0.3, 0.5, ["ref_d", "vbp"], ["enb_i"]),
         p("MP_vbpc_clamp", 0.5, 0.13, ["vdd", "vbpc"], ["en_i"]),
-        p("MP_bpc", 0.15, 3.5, ["vdd", "vbpc"], ["vbpc"]),
+        p("MP_bpc", 0.15, 2.5, ["vdd", "vbpc"], ["vbpc"]),
         tap(),
         p("MP_d1_clamp", 0.5, 0.13, ["vdd", "d1"], ["en_i"]),
         p("MP_cas1", 3.5, 0.5, ["fp1", "d1", "fp1"], ["vbpc"] * 2),

@@ -23,15 +23,17 @@ XMP_up vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=4
 XMN_ref vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=4
 
 * NMOS cascode bias
-* a replica of the cascodes at their density on a long diode; the fold nodes sit
-* at its Vgs, 0.21 to 0.22 V at tt and 0.13 to 0.16 V at ff_1p32V_70C
+* One long diode at about 60 times the cascodes' current density. The fold nodes then
+* sit at the difference of two Vgs, so the threshold drops out and they stay at 0.16 to
+* 0.22 V over the corners, 20 to 70 mV above the sinks' Vdsat. A diode on a foot left
+* them at the foot's Vgs, 0.13 V at ff_1p32V_70C, with the sinks in triode.
 XMP_bnc vbnc vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-XMN_bnc vbnc vbnc bnc_s vss sg13_lv_nmos w=0.4u l=0.5u ng=1
-XMN_bnc_foot bnc_s bnc_s vss vss sg13_lv_nmos w=1.2u l=6u ng=1
+XMN_bnc vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=21u ng=1
 
 * PMOS cascode bias
-* a diode at gm/ID 9, 0.17 V above the cascodes' Vsg, sets the top mirror's Vsd
-XMP_bpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.15u l=3.5u ng=1
+* Its Vsg less the cascodes' sets the top mirror's Vsd. At 2.5 um it splits Vsg(MP_out)
+* evenly between the mirror and the output cascode at ff_1p32V_70C, where both have least room.
+XMP_bpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.15u l=2.5u ng=1
 XMN_bpc_sw vbpc en_i bpc_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN_bpc bpc_d vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 

@@ -21,11 +21,11 @@ XMN_pstack_sw vabp ready pstack_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN_pstack pstack_d vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
 
 * NMOS stack, 0.2 uA
-* MN_d1 is MN_out / 2 at the output's L of 0.13 um, wide enough that its
-* mismatch no longer sets Iq; MN_d2 is MN_ab / 8 at L = 1 um
+* MN_d1 is MN_out / 2 at the output's L of 0.13 um; its Vt mismatch and MN_out's
+* set the spread of Iq. MN_d2 is MN_ab / 8 at L = 1 um
 XMP_nstack vabn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=2
 XMN_d2 vabn vabn nstack vss sg13_lv_nmos w=1u l=1u ng=1
-XMN_d1 nstack nstack vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1
+XMN_d1 nstack nstack vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1
 
 * soft start
 * 0.5 pF on vabp and vabn, charged by the stacks' 0.2 uA, turns the floating pair on

@@ -35,52 +35,59 @@ The drawn core passes the kit's KLayout DRC deck with no error and matches its
 schematic in LVS, and its UGB and own layout-rule rows hold: the bomac_core run of
 the same `make check` ends SIGNOFF PASS. Its area is 27,787 um² (bomac.area_um2,
 178.6 um by 155.6 um). The bomac run ends SIGNOFF OPEN, because the held-output
-wake row and the fault that needs it are open (signoff/pending).
+wake row, the fault that needs it and the signal-path margin row are open
+(signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 6.12 | uA | tt | extracted layout |
-| Active supply current, every one of 50 mismatch samples | at most 8 | 6.94 | uA | tt, sample 28 | extracted layout |
+| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 6.00 | uA | tt | extracted layout |
+| Active supply current, every one of 50 mismatch samples | at most 8 | 7.05 | uA | tt, sample 17 | extracted layout |
 | Power-down supply current, output held anywhere between the rails | at most 50 | 15.5 | nA | ff_1p32V_70C | extracted layout |
-| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.7 | kHz | ss_1p08V_70C | extracted layout |
-| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.6 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 18.7 | dB | tt, 5 pF | extracted layout |
+| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.6 | kHz | ss_1p08V_70C | extracted layout |
+| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.7 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 20.2 | dB | tt, 5 pF | extracted layout |
 | Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
-| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 497 | uA | ss_1p08V_70C | extracted layout |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.13 | us | ss_1p08V_70C | extracted layout |
-| Bias start-up from power-down | at most 20 | 5.72 | us | ss_1p08V_0C | extracted layout |
-| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.99 | mV | tt | extracted layout |
-| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.20 | mV | tt | extracted layout |
-| Follower error, the same at every corner | at most 5 | 2.94 | mV | ff_1p32V_70C | extracted layout |
-| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 2.55 | mV | ff_1p32V_70C | extracted layout |
-| Unity-gain bandwidth at both ends of the input range | at least 150 | 228.1 | kHz | ss_1p08V_70C | extracted layout |
+| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 257 | uA | ss_1p08V_70C | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.11 | us | ss_1p08V_70C | extracted layout |
+| Bias start-up from power-down | at most 20 | 5.85 | us | ss_1p08V_0C | extracted layout |
+| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.95 | mV | tt | extracted layout |
+| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.12 | mV | tt | extracted layout |
+| Follower error, the same at every corner | at most 5 | 1.83 | mV | ff_1p32V_70C | extracted layout |
+| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 1.37 | mV | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth at both ends of the input range | at least 150 | 228.0 | kHz | ss_1p08V_70C | extracted layout |
 | Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.9 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 18.7 | dB | tt, 5 pF | extracted layout |
+| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 20.2 | dB | tt, 5 pF | extracted layout |
 | Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.42 | uA | ff_1p32V_70C | extracted layout |
-| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 20.5 (10.6 at tt) | mV | ss_1p08V_0C, missed | extracted layout |
-| Open-loop DC gain, 20 pF (stretch) | at least 90 | 71.5 (82.4 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
-| Input noise at 1 kHz (stretch) | at most 250 | 266 (230 at tt) | nV/rtHz | ff_1p32V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | 0.60 | % | ss_1p08V_0C | model against extracted layout |
-| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 14.7 | um | | drawn layout (bomac_core run) |
+| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 5.58 (3.56 at tt) | mV | ss_1p08V_0C, missed | extracted layout |
+| Least Vds - Vdsat over the signal path, follower at 0.4 V (own row) | at least 50 | 10.1 (31.6 at tt) | mV | ff_1p32V_70C, MP_mir2, missed | extracted layout |
+| Open-loop DC gain, 20 pF (stretch) | at least 90 | 77.9 (82.0 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
+| Input noise at 1 kHz (stretch) | at most 250 | 259 (229 at tt) | nV/rtHz | ss_1p08V_70C, missed | extracted layout |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.54 | % | ff_1p32V_70C | model against extracted layout |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 15.2 | um | | drawn layout (bomac_core run) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run) |
 
-The same run's wake testbench gives the bias start-up as 4.7, 5.7, 5.6 and 4.0 us
-and the wake-up as 6.9, 7.5, 8.1 and 6.9 us at tt, ss_1p08V_0C, ss_1p08V_70C and
+The same run's wake testbench gives the bias start-up as 4.9, 5.8, 5.7 and 4.2 us
+and the wake-up as 7.0, 7.9, 8.1 and 6.4 us at tt, ss_1p08V_0C, ss_1p08V_70C and
 ff_1p32V_70C, against the 6 us budget of the bias start-up. Its en_level testbench
-gives VIH of 0.79, 0.75, 0.73 and 0.82 V and VIL of 0.38, 0.31, 0.33 and 0.46 V at
-the same corners, a hysteresis of 363 to 442 mV. On waking from an output held for
-1 ms, the held output has drooped to 0.33 to 0.36 V, and it comes back within 1% of
-0.4 V in 3.9 to 5.3 us.
+gives VIH of 0.79, 0.75, 0.73 and 0.82 V and VIL of 0.38, 0.30, 0.33 and 0.46 V at
+the same corners, a hysteresis of 364 to 447 mV. On waking from an output held for
+1 ms, the held output has drooped to 0.37 to 0.39 V, and it comes back within 1% of
+0.4 V in 3.2 to 4.3 us, with an excursion of 3.6, 5.6, 3.7 and 0 mV. The vds_margin
+testbench finds the top mirror (MP_mir2) closest to its Vdsat at every corner: 32,
+43, 49 and 10 mV. Before the NMOS cascodes were biased to track the sinks' Vdsat,
+the previous `make check` gave 71.5 dB of DC gain and 2.94 mV of follower error at
+ff_1p32V_70C, with a sink in triode there, and a held-output excursion of up to
+20.5 mV.
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
-at 5 pF stays between 18.9 and 20.9 dB, and the phase margin between 81.4 and
-82.7 deg at 5 pF and between 80.1 and 82.0 deg at 20 pF (`signoff sim
-signoff/bomac.toml loop --corner tt --samples 20`, with `--at cload=5e-12 --out
-build/lead/loopmc5` and `--out build/lead/loopmc`).
+at 5 pF stays between 19.6 and 20.9 dB and the phase margin between 81.4 and
+82.4 deg (`signoff sim signoff/bomac.toml loop --corner tt --samples 20 --at
+cload=5e-12 -j 2 --out build/lead/loopmc5b`).
 
 Of the planted faults of the bomac configuration, tail is caught by ugb and
 compensation by phase_margin. wake_sequence needs the held-output wake row to pass
-without it, so it stands open with that row. The two stretch rows are printed as
+without it, which it now does at three corners of four, so it stands open with
+that row. The two stretch rows are printed as
 missed and gate nothing. They and the project's other open items are listed in
 signoff/pending with their reasons.
 
@@ -138,7 +145,7 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 | inp, inn | input | 0 V to VDD - 0.65 V |
 | out | output | within 150 mV of each rail at 50 uA; floating when en is low |
 | ibias | input | 100 nA sunk into the pin from the bench reference |
-| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.69 VDD, VIL 0.28 to 0.35 VDD (en_level bench, extracted layout, make check of 2026-12-25) |
+| en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.70 VDD, VIL 0.28 to 0.35 VDD (en_level bench, extracted layout, make check of 2026-12-25) |
 
 ## Layout of the tree
 

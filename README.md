@@ -119,7 +119,7 @@ nets are in doc/layout.rst.
 | `make records` | runs the long records on the Verilog-A model (linearity, noise, enable cycles) with their checks on the transistors at tt and writes doc/records.rst (outside CI, about 15 minutes); it exits non-zero on a missed limit or a failed record |
 | `make crossings` | runs the rows at the seven crossings of the specification's ranges and writes doc/crossings.rst (outside CI); it exits with signoff's status |
 | `make gmid` | sweeps the kit's MOS models into build/gmid/ and writes doc/gmid.png |
-| `python3 sizing/operating_point.py` | writes doc/operating_point.rst from a tt operating point |
+| `python3 sizing/operating_point.py` | writes doc/operating_point.rst from the operating points at the four corners, on the schematic netlists |
 
 `make check` is the test command that CI runs (.ci/run).
 
@@ -153,7 +153,7 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 |---|---|
 | spice/ | bomac.spice wires the six blocks: bomac_bias, bomac_stage1, bomac_classab, bomac_output, bomac_enable, bomac_ready |
 | benches/ | one ngspice deck per testbench, and parts.spice with the kit loads sized for each corner |
-| bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`), and the model testbench (`python3 -m bomac_meas.model`) with the fit of the model's parameters |
+| bomac_meas/ | the measurement package that the testbenches' post step runs (`python3 -m bomac_meas BENCH`), the model testbench (`python3 -m bomac_meas.model`) with the fit of the model's parameters, and the saturation-margin testbench (`python3 -m bomac_meas.vds_margin`) |
 | tests/ | pytest for bomac_meas; test inputs in tests/cases/ |
 | sizing/ | gm/ID sweep (gmid.py) and the operating-point table (operating_point.py) |
 | layout/ | bomac.py draws the core from the kit's PCells, rules.py measures LU.b and the wide-line spacing, plot.py plots it |
@@ -165,8 +165,8 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 | tests/faults/ | the planted faults, each a patch applied to a copy of the tree |
 | doc/ | datasheet and its plots, the model, floorplan and layout, design review, design failures, operating point, crossings, gm/ID and layout plots |
 
-Every signal-path device is in saturation at tt, with its Vds at least 48 mV above
-the model's Vdsat (MN_cas2; doc/operating_point.rst, schematic netlists). At
-ss_1p08V_70C and ff_1p32V_70C the fold nodes leave less room than the 50 mV that
-the design review asks for, and signoff/pending lists the margins. doc/design_review.rst lists the plan's faults and the
+Every signal-path device is in saturation at every corner, with its Vds at least
+10 mV above the model's Vdsat on the extracted core (MP_mir2 at ff_1p32V_70C, row
+vds_margin_mv), and 32 mV at tt. That is less than the 50 mV that the design review
+asks for, and signoff/pending gives the reason. doc/design_review.rst lists the plan's faults and the
 rows that cover them, and doc/failures.rst the failures met on the way.

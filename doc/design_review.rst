@@ -375,7 +375,7 @@ from doc/operating_point.rst, which comes from the same code.
        their current density, so the fold nodes sit at a difference of two
        Vgs, 0.16 to 0.22 V at every corner and 20 to 70 mV above the sinks'
        Vdsat. MN_out went from W/L 32 to 18 to give MN_cas2 room above them.
-     - Row vds_margin_mv, with the NMOS side at 13 mV or more (MN_cas2 at
+     - Row vds_margin_mv, with the NMOS side at 15 mV or more (MN_cas2 at
        ff_1p32V_70C). DC gain at ff_1p32V_70C 77.8 dB against 71.5 dB, and
        follower error there 1.84 mV against 2.94 mV, both before from the
        previous ``make check`` (72.4 dB and 2.76 mV in earlier sign-off runs).
@@ -391,13 +391,14 @@ from doc/operating_point.rst, which comes from the same code.
        mirror at a higher density gained nothing (doc/failures.rst, three
        attempts).
      - Row vds_margin_mv: 10.1 mV at ff_1p32V_70C, 32 mV at tt, 43 mV at
-       ss_1p08V_0C and 49 mV at ss_1p08V_70C, each on MP_mir2. Open in
+       ss_1p08V_0C and 49 mV at ss_1p08V_70C, each on MP_mir2, and 20.7 to
+       34.6 mV over 20 mismatch samples at tt (build/dev/vdsmc). Open in
        signoff/pending.
    * - With MN_out at W/L 9, sinking 20 uA into 20 kOhm at ss_1p08V_0C left
        the floating pair 15 mV of Vds, and the operating point of the loop
        testbench there fell back to a transient operating point.
      - serious
-     - MN_out at W/L 18, where the floating pair keeps 54 mV in that state.
+     - MN_out at W/L 18, where the floating pair keeps 51 mV in that state.
        The vbnc diode is 0.15/21 um, at which every testbench converges at
        ss_1p08V_0C (doc/failures.rst).
      - Rows ugb, phase_margin and gain_margin at ss_1p08V_0C, and

@@ -167,7 +167,7 @@ kept):
 1. The NMOS cascodes biased from one long diode at about 60 times their
    current density (0.15/21 um) instead of a diode on a foot, MN_out from W/L
    32 to 18, and MP_bpc from 3.5 to 2.5 um. The fold nodes now sit 20 to 70 mV
-   above the sinks' Vdsat at every corner, the NMOS side keeps at least 13 mV,
+   above the sinks' Vdsat at every corner, the NMOS side keeps at least 15 mV,
    and the least margin rose to +10 mV (the top mirror at ff_1p32V_70C, with
    both PMOS cascodes at +17 mV). Kept. MN_out at W/L 9 first gave the NMOS
    side 28 mV, but when sinking 20 uA into 20 kOhm at ss_1p08V_0C gn then rose
@@ -175,7 +175,7 @@ kept):
    the loop testbench there fell back to a transient operating point
    (an earlier ``make check`` of 2026-12-25, whose build/signoff/bomac was
    overwritten by the next). At W/L 18 the floating pair
-   keeps 54 mV in that state and every loop run converges.
+   keeps 51 mV in that state and every loop run converges.
 2. Sinks and every vbn mirror on a 1/2 um finger instead of 1/10 um, so their
    Vdsat falls by 15 mV. The least margin rose to +15 mV, but the DC gain at tt
    fell from 82.4 to 75.5 dB and the noise at 1 kHz rose from 230 to
@@ -198,13 +198,17 @@ edit. reltol=1e-3 made every deck converge, but it moved the held-output wake
 from 4.0 to 12.3 mV at tt (0.15/20 um), while 1e-5 agreed with 1e-4 within 0.6 mV, so the
 transients need 1e-4 and it stays. A nodeset on ready made more decks fail, and
 the model's decks have no such node. The diode is 0.15/21 um, at which every deck
-converges at the four corners (build/dev/l21 and ``make check``). The cause is not
+converges at the four corners (build/dev/l21, then build/dev/w115 with the final
+MN_out at ss_1p08V_0C and ff_1p32V_70C, and ``make check``). The cause is not
 removed, so a later size change must be checked at ss_1p08V_0C first.
 
-With attempt 1 the extracted core keeps +9.8 mV at ff_1p32V_70C, +31 mV at tt,
-+43 mV at ss_1p08V_0C and +49 mV at ss_1p08V_70C (``signoff sim
-signoff/bomac.toml vds_margin --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C
--j 4 --out build/dev/vds1``). The row stays in signoff/pending with that figure.
+With attempt 1 the extracted core keeps +10.1 mV at ff_1p32V_70C, +31.6 mV at
+tt, +43.2 mV at ss_1p08V_0C and +49.5 mV at ss_1p08V_70C, each on MP_mir2
+(``make check`` of 2026-12-25). Over 20 fixed-seed mismatch samples at tt the
+least margin ranges from 20.7 to 34.6 mV, sigma 4.0 mV, and the worst device is
+then MN_sink2 (``signoff sim signoff/bomac.toml vds_margin --corner tt --samples
+20 -j 6 --out build/dev/vdsmc``). The row stays in signoff/pending with these
+figures.
 
 Drawing the core
 ----------------
@@ -428,8 +432,8 @@ ss_1p08V_0C, because the biased floating pair then ran between the clamps.
 **The fold-node bias removed the first cause, and a dip remains.** With the
 NMOS cascodes biased from one long diode (Fold-node margins at ff_1p32V_70C,
 above), V(fn2) - Vsd(MP_mir2) is +15 to +26 mV at every corner instead of -47
-to +95 mV, and the held-output wake on the extracted core fell to 4.1 mV at tt,
-5.9 mV at ss_1p08V_0C, 4.1 mV at ss_1p08V_70C and 0 at ff_1p32V_70C (``make
+to +95 mV, and the held-output wake on the extracted core fell to 3.6 mV at tt,
+5.6 mV at ss_1p08V_0C, 3.7 mV at ss_1p08V_70C and 0 at ff_1p32V_70C (``make
 check`` of 2026-12-25). What is left is a dip below the held value while the
 floating pair turns on: gp falls and takes fp2 with it about 0.5 us before gn
 and fn2 rise (at ss_1p08V_0C fp2 moves -0.13 V while fn2 moves +0.06 V). A MIM

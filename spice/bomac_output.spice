@@ -5,8 +5,8 @@
 * MP_out: W/L 16 at gm/ID 22 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
 * leaks 1.1 nA with its gate at vdd at ff_1p32V_70C, and it sources 100 uA at 150 mV
 * MN_out: L = 0.13 um, where this kit's NMOS leaks least (1.7 nA/um at ff_1p32V_70C) and its
-* Vth is highest. W/L 18 puts gn 0.31 V up at ff_1p32V_70C, so MN_cas2 keeps 13 mV over its
-* Vdsat there, and it sinks 270 uA at 150 mV. Narrower, it left the floating pair 15 mV
+* Vth is highest. W/L 18 puts gn 0.31 V up at ff_1p32V_70C, so MN_cas2 keeps 15 mV over its
+* Vdsat there, and it sinks 257 uA at 150 mV at ss_1p08V_70C. Narrower, it left the floating pair 15 mV
 * of Vds when sinking 20 uA into 20 kOhm at ss_1p08V_0C. Twice MN_d1.
 * MP_out in 2 um fingers, the unit of MP_d1 and MP_d2, so the loop matches finger by finger
 XMP_out out gp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4

@@ -20,6 +20,7 @@ RECOVERABLE = re.compile(r"gmin stepping failed|singular matrix", re.IGNORECASE)
 RECOVERED = re.compile(r"stepping completed", re.IGNORECASE)
 
 WAKE_BAND = 4e-3
+ENTRY_WINDOW = 20e-6
 BIAS_BAND = 1e-3
 BIAS_NODES = ["v(ibias)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbnc)", "v(xdut.vbpc)",
               "v(xdut.xclassab.vabp)", "v(xdut.xclassab.vabn)"]
@@ -248,6 +249,14 @@ def wake_held(folder):
     if abs(held - 0.4) > WAKE_BAND:
         raise MeasureError(f"the follower rests at {held:.4f} V before power-down, not at 0.4 V")
 
+    # entering power-down: the largest move of the held output in the first 20 us, and where
+    # it rests at their end (the bench's out leaks far less than a millivolt in that time)
+    entry = (t >= down) & (t <= down + ENTRY_WINDOW)
+    if entry.sum() < 100:
+        raise MeasureError("fewer than 100 samples in the first 20 us of power-down")
+    entry_kick = float(np.max(np.abs(out[entry] - held)))
+    entry_step = float(np.interp(down + ENTRY_WINDOW, t, out)) - held
+
     # the output may move from where the load held it towards 0.4 V, and nowhere else
     start = float(np.interp(edge, t, out))
     low, high = min(start, 0.4), max(start, 0.4)
@@ -256,7 +265,8 @@ def wake_held(folder):
         raise MeasureError("fewer than 100 samples after the enable edge")
     excursion = max(float(np.max(out[after])) - high, low - float(np.min(out[after])), 0.0)
     return {"excursion_mv": excursion * 1e3, "start_v": start,
-            "wake_us": settling_time(t, out, 0.4, WAKE_BAND, edge) * 1e6}
+            "wake_us": settling_time(t, out, 0.4, WAKE_BAND, edge) * 1e6,
+            "entry_kick_mv": entry_kick * 1e3, "entry_step_mv": entry_step * 1e3}
 
 def offset(folder):
     data = read_wrdata(Path(folder) / "offset.txt", ["v(out)", "v(inp)"])

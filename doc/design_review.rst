@@ -280,8 +280,11 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        the extracted core, 97 mV before the change, and 3.6 mV at tt, 5.6 mV at
        ss_1p08V_0C, 3.7 mV at ss_1p08V_70C and 0 at ff_1p32V_70C since the
        fold-node bias tracks the sinks' Vdsat (``make check`` of 2026-12-25).
-       Open in signoff/pending after the attempts recorded in doc/failures.rst,
-       which also give its causes. Fault wake_sequence.
+       Those figures start from an output that the entry kick has left 25 to
+       29 mV low; with the entry cured the wake alone dips 6.0, 6.1, 5.2 and 0
+       mV (build/dev/ext_pab, 2026-12-26). Open in signoff/pending after the
+       attempts recorded in doc/failures.rst, which also give its causes.
+       Fault wake_sequence.
    * - Making the release wait for the bias puts bias start-up and slewing in
        series, and the bias took 7.0 to 8.2 us against its 6 us budget.
      - minor
@@ -316,9 +319,17 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
    * - Reviewer: holding fp2 and fn2 at the rails moves the held output on
        entering power-down, by -17 mV at ss_1p08V_0C.
      - minor
-     - None yet. Nothing is biased in power-down to hold them at their
-       operating points.
-     - Open in signoff/pending.
+     - Measured since on the extracted core, the held output falls 25 to 29 mV
+       at the three slow corners, and most of it is not fp2 and fn2: MP_ab
+       drives gn to 1 V while the gp clamp closes (doc/failures.rst, Entering
+       power-down, and the wake dip again). A switch in MP_ab's drain path cuts
+       it to 2.9 to 4.4 mV, but every form of it tipped the enabled operating
+       point at ss_1p08V_0C into a transient operating point, so the circuit is
+       unchanged until case 25 is cured.
+     - wake_held prints entry_kick_mv and entry_step_mv at every corner
+       (``signoff sim signoff/bomac.toml wake_held --out build/dev/ext_head``:
+       -28.6, -25.3, -29.1 and -7.2 mV at ss_1p08V_0C, tt, ss_1p08V_70C and
+       ff_1p32V_70C); open in signoff/pending.
    * - Reviewer: the en_level bench stops at the turn-on on the schematic at tt
        and ss_1p08V_0C, with too small a time step on ibias.
      - minor

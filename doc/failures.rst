@@ -461,3 +461,93 @@ in signoff/pending.
 units into the sinks' reference the bias settled in 5.6 to 6.6 us (build/dev/e1),
 against the 6 us budget. MP_up now has four units, 400 nA into four fingers of
 MN_ref, which gives 4.0 to 5.7 us (build/dev/e2) for 0.2 uA more supply current.
+
+Entering power-down, and the wake dip again
+-------------------------------------------
+
+These runs are of 2026-12-26. Runs named by a folder under build/dev/ were made with
+``signoff sim``; the single-deck experiments were copies of those run folders with one
+change each, in the netlist or the deck, run with ngspice alone, and are not kept.
+Figures are excursion_mv at ss_1p08V_0C, tt, ss_1p08V_70C and ff_1p32V_70C, in that
+order.
+
+**The held output fell 25 to 29 mV on entering power-down.** The wake_held bench now
+prints it: entry_kick_mv is the largest move of out in the first 20 us after en
+falls, entry_step_mv where out rests at their end. On the extracted core they are
+41.9, 36.1, 43.1 and 11.7 mV, and -28.6, -25.3, -29.1 and -7.2 mV (``signoff sim
+signoff/bomac.toml wake_held --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --out
+build/dev/ext_head``). The cause, read from a 1 ns record of the extracted deck at
+ss_1p08V_0C: when ready falls, the gp clamp pulls gp to vdd within 3 ns while vabp
+still sits near 0.2 V on its 0.5 pF, so MP_ab conducts from gp into gn and drives gn
+to 1.05 V before the gn clamp acts, and MN_out discharges the output by 35 mV in a
+few nanoseconds. Holding the bias on until ready falls (the bias clamps gated by
+ready as well as en_i) changed nothing (start 0.370 V against 0.371 V). A switch in
+MP_ab's drain path that opens before the gp clamp cures it: the held output then
+rests 2.9 to 4.4 mV low 20 us after en falls (entry_step_mv on the extracted core,
+build/dev/ext_pab). The switch has to carry MP_ab's current at every output current,
+and none of the forms tried could be kept:
+
+- MP_ab's drain on MN_ab's switch (one NMOS, gate ready): on the schematic the loop
+  never crossed unity and the sink current fell to 4.4 uA at ss_1p08V_0C, because
+  an NMOS switch opens when gn rises to sink (build/dev/sch_nab).
+- A 1/0.13 um PMOS switch gated by ready_b: it opens one inverter after the gp clamp
+  closes, so out still fell 19 mV on entry (start 0.381 V). The wake excursion was
+  then 2.6, 1.7, 0.7 and 0 mV, but only because the wake's dip landed inside a span
+  that the entry kick had widened; it was not adopted for that figure.
+- The same switch gated by bias_low or enb_i: entry cured (start 0.396 V), but the
+  loop testbench's operating point at ss_1p08V_0C fell back to a transient operating
+  point after source stepping failed, in the compensation fault's copy with bias_low
+  (build/dev/full_pab) and at 5 and 20 pF with enb_i, where MP_ab also sat 14.6 mV
+  in triode (vds_margin, build/dev/full_enb).
+- A transmission gate (NMOS on en_i, PMOS on enb_i): DRC and LVS clean, but the
+  loop's operating point at ss_1p08V_0C still failed at 20 pF (``signoff run
+  signoff/bomac_core.toml --out build/dev/core_tg``). More source or gmin steps, and a larger iteration limit, did
+  not rescue that deck.
+
+So the cure is known and drawn, and it waits on the enabled operating point at
+ss_1p08V_0C, which any change to the circuit can tip over (design review, case 25).
+The circuit is unchanged; powerdown_entry_kick stays in signoff/pending with the
+bench's figures.
+
+**With the entry kick cured, the wake itself dips 5 to 6 mV.** The row's earlier
+figures started from an output that the entry kick had already pulled 25 to 29 mV
+low, so most of the wake's dip fell inside the span. With the PMOS switch gated by
+bias_low the excursion was 6.0, 6.1, 5.2 and 0 mV on the extracted core
+(build/dev/ext_pab), and 6.7, 4.7, 4.7 and 2.6 mV on the schematic
+(build/dev/sch_pab). A record of the currents on the schematic at tt shows why: with gp, fp2 at vdd and gn, fn2 at the
+rail, MN_ab turns on first and carries Cc's charge from the P side to the N side,
+while out floats up 3 to 4 mV; once each cascode saturates, gn, on 0.3 um² of
+MN_out, reaches its operating level before gp, on 4 um² of MP_out, and MN_out
+conducts 1.5 to 2 uA for 0.1 to 0.3 us before MP_out does, which pulls out 9 to 12 mV
+down. At ff_1p32V_70C MP_out leads instead. What was tried, each on copies of the
+schematic decks with MP_ab's drain on MN_ab's switch (the entry cured; that switch's
+failure at high gn does not arise in this bench, whose output rests at 0.4 V with no
+resistive load) unless named:
+
+- A capacitor from gn to vss, to match gp: 30, 60 and 100 fF gave 6.0, 3.9, 0.8 and
+  4.2; 5.1, 3.0, 0.4 and 4.9; 3.7, 1.6, 0 and 5.9 mV. Slowing gn moves the miss to
+  ff_1p32V_70C, where out then overshoots 0.4 V.
+- Soft-start capacitors of two and four times the area, on copies of the extracted
+  decks with the same switch and the bias clamps gated by ready: 7.2, 7.1, 3.8 and
+  0; 9.6, 8.3, 6.9 and 0.1 mV. A slower start lets out float further while the
+  charge moves, because the sink and the mirror leave triode along different curves.
+- The class-AB stacks' currents ramped instead of their diodes' nodes (an ideal RC
+  on the current sources' gates, no capacitor on vabp and vabn), time constants 0.5,
+  1 and 2 us: 6.9 to 12.8 mV at ss_1p08V_0C and 6.1 to 9.2 mV at tt. vabp's diodes
+  follow their current at once, so MP_ab turns on first and snaps gn up.
+- The floating pair biased to conduct at the rails before the release (the stacks'
+  first diodes shorted until ready, the soft-start capacitors moved onto them): 24
+  to 26 mV at every corner, because the pair then carries 2.4 uA against the
+  branch's 0.97 uA and snaps both gate nodes.
+- The output branch's cascodes steered into the mirror's diode until ready, with
+  fp2 and fn2 released when en rises: 28 to 42 mV, because fn2 overshoots while the
+  tail leads the sinks and out floats. Released in two steps (fp2 and fn2 at ready,
+  the gate nodes 0.5 us later from an ideal delay, a test of the cause and not a
+  design): 17 to 19 mV with the cascodes steered into the mirror's diode, 5.5 to
+  14.4 mV with them joined to each other and to the diode through 1 MOhm; fp2 and fn2
+  still move apart while out floats.
+
+Every cure that acts on one side's timing trades the slow corners against the fast
+one. What the record points to is a wake in which fp2 and fn2 never leave their
+operating levels, which needs them held there through power-down with no bias, and
+no form of that was found. The row stays in signoff/pending.

@@ -99,3 +99,25 @@ def test_a_missing_vector_fails(folder):
     save(folder, *record(0.36), names=("v(out)", "v(enable)"))
     with pytest.raises(MeasureError, match="v\\(en\\)"):
         benches.wake_held(folder)
+
+
+def test_the_entry_kick_and_step_are_read_in_the_first_20_us_of_power_down(folder):
+    # a 10 mV dip 2 us after en falls that leaves the held output 3 mV low, from 0.5 us on
+    t, en, out = record(0.36)
+    after = t >= DOWN + 0.5e-6
+    out[after] += -0.003 * (1 - np.exp(-(t[after] - DOWN - 0.5e-6) / 0.2e-6))
+    out += -0.007 * np.exp(-((t - DOWN - 2e-6) / 0.3e-6) ** 2)
+    save(folder, t, en, out)
+    got = benches.wake_held(folder)
+    droop = (0.36 - 0.4) * 20e-6 / (EDGE - DOWN)
+    assert got["entry_kick_mv"] == pytest.approx(10 - droop * 0.1e3, abs=0.01)
+    assert got["entry_step_mv"] == pytest.approx(-3 + droop * 1e3, abs=0.05)
+
+
+def test_a_quiet_entry_gives_only_the_droop(folder):
+    save(folder, *record(0.36))
+    got = benches.wake_held(folder)
+    droop = (0.36 - 0.4) * 20e-6 / (EDGE - DOWN) * 1e3
+    # the largest move is read on the last sample inside the window, 55 ns short of its end
+    assert got["entry_kick_mv"] == pytest.approx(-droop, abs=0.01)
+    assert got["entry_step_mv"] == pytest.approx(droop, abs=1e-3)

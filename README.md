@@ -70,9 +70,14 @@ The same run's wake testbench gives the bias start-up as 4.9, 5.8, 5.7 and 4.2 u
 and the wake-up as 7.0, 7.9, 8.1 and 6.4 us at tt, ss_1p08V_0C, ss_1p08V_70C and
 ff_1p32V_70C, against the 6 us budget of the bias start-up. Its en_level testbench
 gives VIH of 0.79, 0.75, 0.73 and 0.82 V and VIL of 0.38, 0.30, 0.33 and 0.46 V at
-the same corners, a hysteresis of 364 to 447 mV. On waking from an output held for
-1 ms, the held output has drooped to 0.37 to 0.39 V, and it comes back within 1% of
-0.4 V in 3.2 to 4.3 us, with an excursion of 3.6, 5.6, 3.7 and 0 mV. The vds_margin
+the same corners, a hysteresis of 364 to 447 mV. On entering power-down the held
+output falls 25.3, 28.6, 29.1 and 7.2 mV (wake_held's entry_step_mv, `signoff sim
+signoff/bomac.toml wake_held` of 2026-12-26), because the floating pair drives gn
+high while the gp clamp closes; it then sits at 0.37 to 0.39 V, and on waking after
+1 ms it comes back within 1% of 0.4 V in 3.2 to 4.3 us, with an excursion of 3.6,
+5.6, 3.7 and 0 mV. Both are open items: doc/failures.rst gives the cure of the entry
+kick that waits on the operating point at ss_1p08V_0C, and the wake's own 5 to 6 mV
+dip once the entry is cured. The vds_margin
 testbench finds the top mirror (MP_mir2) closest to its Vdsat at every corner: 32,
 43, 49 and 10 mV. Before the NMOS cascodes were biased to track the sinks' Vdsat,
 the previous `make check` gave 71.5 dB of DC gain and 2.94 mV of follower error at

@@ -509,6 +509,19 @@ ss_1p08V_0C, which any change to the circuit can tip over (design review, case 2
 The circuit is unchanged; powerdown_entry_kick stays in signoff/pending with the
 bench's figures.
 
+**What tips that operating point is the bias-ready comparator.** In a copy of the
+transmission gate's failing loop deck (ss_1p08V_0C, 20 pF, three states, nine
+operating points), every operating point needed source stepping and two fell back
+to a transient operating point. With bias_low, or ready and ready_b, driven by a
+voltage source in place of their drivers (a test of the cause, not a design), all
+nine converged by plain gmin stepping; with en_i and enb_i driven instead, four
+still fell back. A nodeset on bias_low left one, and a nodeset on bias_low, ready
+and ready_b three. So the homotopy loses its way where the comparator flips: the
+stepping takes the bias currents down and back, ready falls and rises with them,
+and each flip moves the clamps of gp, gn, vabp, vabn, fp2 and fn2 and with them the
+whole amplifier's state in one step. This is for the power-transitions work (case
+25); it was not taken further here.
+
 **With the entry kick cured, the wake itself dips 5 to 6 mV.** The row's earlier
 figures started from an output that the entry kick had already pulled 25 to 29 mV
 low, so most of the wake's dip fell inside the span. With the PMOS switch gated by

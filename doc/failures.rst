@@ -475,8 +475,10 @@ order.
 prints it: entry_kick_mv is the largest move of out in the first 20 us after en
 falls, entry_step_mv where out rests at their end. On the extracted core they are
 41.9, 36.1, 43.1 and 11.7 mV, and -28.6, -25.3, -29.1 and -7.2 mV (``signoff sim
-signoff/bomac.toml wake_held --corner tt,ss_1p08V_0C,ss_1p08V_70C,ff_1p32V_70C --out
-build/dev/ext_head``). The cause, read from a 1 ns record of the extracted deck at
+signoff/bomac.toml wake_held --corner ss_1p08V_0C,tt,ss_1p08V_70C,ff_1p32V_70C --out
+build/dev/ext_head``), and over 8 mismatch samples at tt the step is -22.5 to -27.2 mV
+while the wake's excursion spreads from 2.9 to 4.4 mV (``signoff sim signoff/bomac.toml
+wake_held --corner tt --samples 8 --out build/dev/wh_mc``). The cause, read from a 1 ns record of the extracted deck at
 ss_1p08V_0C: when ready falls, the gp clamp pulls gp to vdd within 3 ns while vabp
 still sits near 0.2 V on its 0.5 pF, so MP_ab conducts from gp into gn and drives gn
 to 1.05 V before the gn clamp acts, and MN_out discharges the output by 35 mV in a

@@ -1,7 +1,7 @@
 * BOMAC class-AB control
 .subckt bomac_classab gp gn vbp vbn ready ready_b vdd vss
 
-* floating pair, 0.47 uA (MP_ab) and 0.50 uA (MN_ab) at tt
+* floating pair, 0.53 uA (MP_ab) and 0.45 uA (MN_ab) at tt
 * each is a multiple of its stack's second diode at the same L, with the same
 * source and bulk potentials and the same finger; MP_ab is 4 x MP_d2
 XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
@@ -13,7 +13,7 @@ XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=8
 XMN_ab_sw nab ready gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * PMOS stack, 0.2 uA
-* MP_d1 is MP_out / 4, so the output pair carries 1.45 uA at tt. Two diodes of
+* MP_d1 is MP_out / 4, so the output pair carries 1.38 uA at tt. Two diodes of
 * 1 um left MN_pstack only 0.16 V of Vds at ss_1p08V_0C.
 XMP_d1 pstack pstack vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMP_d2 vabp vabp pstack vdd sg13_lv_pmos w=2u l=0.5u ng=1

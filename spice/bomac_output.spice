@@ -2,7 +2,7 @@
 .subckt bomac_output out gp gn fp2 fn2 ready ready_b vdd vss
 
 * output pair
-* MP_out: W/L 16 at gm/ID 22 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
+* MP_out: W/L 16 at gm/ID 24 (inversion coefficient above 0.1); 8 um at 0.14 nA/um
 * leaks 1.1 nA with its gate at vdd at ff_1p32V_70C, and it sources 100 uA at 150 mV
 * MN_out: L = 0.13 um, where this kit's NMOS leaks least (1.7 nA/um at ff_1p32V_70C) and its
 * Vth is highest. W/L 18 puts gn 0.31 V up at ff_1p32V_70C, so MN_cas2 keeps 15 mV over its
@@ -24,7 +24,7 @@ XMP_gp_clamp gp ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN_gn_clamp gn ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * compensation node holds
-* fp2 sits 0.17 V below vdd and fn2 0.2 V above vss when biased. Held there while
+* fp2 sits 0.14 to 0.18 V below vdd and fn2 0.16 to 0.21 V above vss when biased. Held there while
 * disabled, they move by about as much in opposite directions on release, so their
 * kicks through Cc_p and Cc_n mostly cancel at out.
 XMP_fp2_hold fp2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1

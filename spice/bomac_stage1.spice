@@ -31,7 +31,7 @@ XMP_cas1 d1 vbpc fp1 vdd sg13_lv_pmos w=7u l=0.5u ng=2
 XMP_cas2 gp vbpc fp2 vdd sg13_lv_pmos w=7u l=0.5u ng=2
 
 * top mirror, 0.97 uA
-* gm/ID 21 at L = 6 um, Vsd 0.17 V; 250 um2 keeps its flicker noise near the sinks'
+* gm/ID 21 at L = 6 um, Vsd 0.15 V; 250 um2 keeps its flicker noise near the sinks'
 XMP_mir1 fp1 d1 vdd vdd sg13_lv_pmos w=42u l=6u ng=6
 XMP_mir2 fp2 d1 vdd vdd sg13_lv_pmos w=42u l=6u ng=6
 

@@ -1,12 +1,13 @@
 BOMAC iq: active supply current, follower at 0.4 V with 20 pF
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
+.include $ROOT/benches/start.spice
 
 * supplies, reference from its own supply
 Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
 Iref bias_supply ibias 100n
-Ven en_source 0 {vdd}
+Ven en_source 0 pwl(0 {vdd * (1 - settle)} 1u {vdd * (1 - settle)} 1.01u {vdd})
 Xren en_source en 0 bench_res r=1k
 
 * follower
@@ -19,6 +20,79 @@ Xload out 0 bench_cap c=20p
 set num_threads=1
 alterparam bench_temp = $temp
 reset
+* start: wake from power-down and settle, then take every node's voltage for its nodeset (benches/start.spice)
+alterparam settle = 1
+reset
+save v(xdut.en_i) v(xdut.enb_i) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.gp) v(xdut.gn) v(xdut.fp2) v(xdut.fn2) v(xdut.ready) v(xdut.ready_b) v(xdut.xenable.y) v(xdut.xenable.s) v(xdut.xenable.x) v(xdut.xbias.vbn_in) v(xdut.xbias.ref_d) v(xdut.xbias.ref_m) v(xdut.xbias.bpc_d) v(xdut.xstage1.d1) v(xdut.xstage1.fn1) v(xdut.xstage1.fp1) v(xdut.xstage1.tail) v(xdut.xready.bias_low) v(xdut.xready.det_d) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn) v(xdut.xclassab.nab) v(xdut.xclassab.pstack) v(xdut.xclassab.pstack_d) v(xdut.xclassab.nstack) v(out)
+tran 100n 30u
+let k = length(time) - 1
+let ns = v(xdut.en_i)[k]
+alterparam ns_en_i = $&ns
+let ns = v(xdut.enb_i)[k]
+alterparam ns_enb_i = $&ns
+let ns = v(xdut.vbn)[k]
+alterparam ns_vbn = $&ns
+let ns = v(xdut.vbnc)[k]
+alterparam ns_vbnc = $&ns
+let ns = v(xdut.vbp)[k]
+alterparam ns_vbp = $&ns
+let ns = v(xdut.vbpc)[k]
+alterparam ns_vbpc = $&ns
+let ns = v(xdut.gp)[k]
+alterparam ns_gp = $&ns
+let ns = v(xdut.gn)[k]
+alterparam ns_gn = $&ns
+let ns = v(xdut.fp2)[k]
+alterparam ns_fp2 = $&ns
+let ns = v(xdut.fn2)[k]
+alterparam ns_fn2 = $&ns
+let ns = v(xdut.ready)[k]
+alterparam ns_ready = $&ns
+let ns = v(xdut.ready_b)[k]
+alterparam ns_ready_b = $&ns
+let ns = v(xdut.xenable.y)[k]
+alterparam ns_y = $&ns
+let ns = v(xdut.xenable.s)[k]
+alterparam ns_s = $&ns
+let ns = v(xdut.xenable.x)[k]
+alterparam ns_x = $&ns
+let ns = v(xdut.xbias.vbn_in)[k]
+alterparam ns_vbn_in = $&ns
+let ns = v(xdut.xbias.ref_d)[k]
+alterparam ns_ref_d = $&ns
+let ns = v(xdut.xbias.ref_m)[k]
+alterparam ns_ref_m = $&ns
+let ns = v(xdut.xbias.bpc_d)[k]
+alterparam ns_bpc_d = $&ns
+let ns = v(xdut.xstage1.d1)[k]
+alterparam ns_d1 = $&ns
+let ns = v(xdut.xstage1.fn1)[k]
+alterparam ns_fn1 = $&ns
+let ns = v(xdut.xstage1.fp1)[k]
+alterparam ns_fp1 = $&ns
+let ns = v(xdut.xstage1.tail)[k]
+alterparam ns_tail = $&ns
+let ns = v(xdut.xready.bias_low)[k]
+alterparam ns_bias_low = $&ns
+let ns = v(xdut.xready.det_d)[k]
+alterparam ns_det_d = $&ns
+let ns = v(xdut.xclassab.vabp)[k]
+alterparam ns_vabp = $&ns
+let ns = v(xdut.xclassab.vabn)[k]
+alterparam ns_vabn = $&ns
+let ns = v(xdut.xclassab.nab)[k]
+alterparam ns_nab = $&ns
+let ns = v(xdut.xclassab.pstack)[k]
+alterparam ns_pstack = $&ns
+let ns = v(xdut.xclassab.pstack_d)[k]
+alterparam ns_pstack_d = $&ns
+let ns = v(xdut.xclassab.nstack)[k]
+alterparam ns_nstack = $&ns
+let ns = v(out)[k]
+alterparam ns_out = $&ns
+alterparam settle = 0
+reset
+delete all
 save vdd#branch v(out)
 tran 100n 200u 0 100n
 set wr_singlescale

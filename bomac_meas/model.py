@@ -18,6 +18,8 @@ from .wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL_LINE = ".include $ROOT/spice/bomac.spice"
+BENCH_INCLUDE = ".include $ROOT/benches/"
+START_INCLUDE = BENCH_INCLUDE + "start.spice"
 WRAPPER = ROOT / "model" / "bomac.spice"
 CARD = "bomac_model.spice"
 LOAD = 20e-12
@@ -30,24 +32,59 @@ PROBE = re.compile(r"v\(xdut(\.\w+)+\)")
 
 # Decks
 
-def compose(deck, cells, header, flat=False):
+def compose(deck, cells, header, flat=False, start=True):
     """A deck with the corner's header after its title and the given cells in place
     of the schematic include. A bare name is a deck in benches/. With flat, probes of
-    nets inside blocks take the names that extraction gives them."""
+    nets inside blocks take the names that extraction gives them. The benches' own
+    includes are written into the deck, so their probes are renamed too. Without
+    start, the bench start (benches/start.spice) and the lines of the control section
+    that settle the circuit for it are left out, for cells that have no inner nodes."""
     deck = ROOT / "benches" / deck if isinstance(deck, str) else Path(deck)
     lines = deck.read_text().splitlines()
     if CELL_LINE not in lines:
         raise MeasureError(f"{deck} has no line '{CELL_LINE}'")
-    deck = [lines[0], f".include {header}"]
+    if not start:
+        lines = without_start(deck, lines)
+    out = [lines[0], f".include {header}"]
+
+    def add(line):
+        line = line.replace("$ROOT", str(ROOT))
+        if flat:
+            line = PROBE.sub(lambda match: flat_name(match.group(0)), line)
+        out.append(line)
+
     for line in lines[1:]:
         if line == CELL_LINE:
-            deck += [f".include {cell}" for cell in cells]
+            out += [f".include {cell}" for cell in cells]
+        elif line.startswith(BENCH_INCLUDE):
+            for included in (ROOT / "benches" / line[len(BENCH_INCLUDE):]).read_text().splitlines():
+                add(included)
         else:
-            line = line.replace("$ROOT", str(ROOT))
-            if flat:
-                line = PROBE.sub(lambda match: flat_name(match.group(0)), line)
-            deck.append(line)
-    return "\n".join(deck) + "\n"
+            add(line)
+    return "\n".join(out) + "\n"
+
+
+def without_start(deck, lines):
+    """The deck's lines without the bench start: its include becomes settle = 0, and
+    each settling block, from its '* start:' comment to the reset after settle = 0, goes."""
+    if START_INCLUDE not in lines:
+        return lines
+    kept, skipping, back = [], False, False
+    for line in lines:
+        text = line.strip()
+        if line == START_INCLUDE:
+            kept.append(".param settle=0")
+        elif text.startswith("* start:"):
+            skipping, back = True, False
+        elif skipping and text == "alterparam settle = 0":
+            back = True
+        elif skipping and back and text == "reset":
+            skipping = False
+        elif not skipping:
+            kept.append(line)
+    if skipping:
+        raise MeasureError(f"{deck}: a settling block has no reset after settle = 0")
+    return kept
 
 
 def is_flat(netlist):
@@ -56,13 +93,13 @@ def is_flat(netlist):
     return ".subckt bomac " in text and ".subckt bomac_stage1" not in text
 
 
-def simulate(folder, name, bench, cells, header, flat=False):
+def simulate(folder, name, bench, cells, header, flat=False, start=True):
     """Run one deck in its own fresh folder and return that folder."""
     run = Path(folder) / name
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    (run / "deck.sp").write_text(compose(bench, cells, header, flat))
+    (run / "deck.sp").write_text(compose(bench, cells, header, flat, start))
     return run_deck(run)
 
 
@@ -217,7 +254,7 @@ def run_bench(folder, header, netlist):
 
     model_cells = [str(WRAPPER), str(folder / CARD)]
     # the model has two poles, so its phase never reaches -180 deg
-    model_run = simulate(folder, "model_loop", "loop.sp", model_cells, header)
+    model_run = simulate(folder, "model_loop", "loop.sp", model_cells, header, start=False)
     model_gain = loop_gain(model_run, "loop_v0", "loop_i0", gain_margin=False)
     model_loop = {"ugb_khz": model_gain.ugb / 1e3, "a0_db": model_gain.a0,
                   "pm_unloaded_deg": model_gain.pm}

@@ -358,6 +358,54 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        (2.94 mV worst against 5 mV).
      - Rows follower and input_range.
 
+Power transitions
+-----------------
+
+A review of the extracted core for duty-cycled use reported the cases below
+(design review, cases 25 to 27, 30 and 33). Case 25 is cured in the benches; the
+others are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Case 25: at ss_1p08V_0C, mismatch samples lost the enabled operating point
+       and fell back to a transient operating point (3 of 16 in wake_held, 3 of
+       20 in iq, 6 of 20 in the loop at 30 pF), so the loop's margins under
+       mismatch could not be shown at the cold corner.
+     - serious
+     - The stepping paths pass through states with no bias, where the bias-ready
+       comparator and its clamps sit between their levels and the solution folds
+       (doc/failures.rst, The enabled operating point at ss_1p08V_0C under
+       mismatch, with the circuit changes tried). The benches that need the
+       enabled operating point (iq, loop) first wake the same circuit, sample and
+       corner from power-down, settle it and start the operating point from
+       nodesets of every node (benches/start.spice); it then converges by itself
+       as a DC solution.
+     - Row idd_active_mismatch_cold (iq, 50 samples at ss_1p08V_0C): every sample
+       gives a value, 4.97 to 6.20 uA (build/dev/iq_ns50). ``signoff sim
+       signoff/bomac.toml loop --corner ss_1p08V_0C --samples 20 --at
+       cload=30p --out build/dev/loop_ns20``: every sample gives its margins,
+       phase margin 79.1 deg and gain margin 21.3 dB at worst, 82.1 deg and
+       33.7 dB with 20 kOhm. The other benches with an enabled operating point
+       (iout, offset, follower, icmr, noise, wake_held, model, vds_margin) are
+       not changed and are not run under mismatch at ss_1p08V_0C.
+   * - Cases 26 and 30: the detector draws 300 nA at all times and the NMOS
+       reference runs at 400 nA, so idd_active at tt rose from 5.33 to 6.00 uA.
+     - serious
+     - None yet.
+     - Not built; open in signoff/pending (idd_active_budget).
+   * - Cases 27 and 33: short power-downs of 0.2, 1 and 5 us move a held output
+       by 36 to 43 mV, and at the end of a 5 us off window it sits 25 to 28 mV
+       low.
+     - serious
+     - None yet.
+     - No testbench yet; open in signoff/pending (power_cycle_excursion).
+
 Room for the signal path
 ------------------------
 

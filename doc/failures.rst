@@ -566,3 +566,70 @@ Every cure that acts on one side's timing trades the slow corners against the fa
 one. What the record points to is a wake in which fp2 and fn2 never leave their
 operating levels, which needs them held there through power-down with no bias, and
 no form of that was found. The row stays in signoff/pending.
+
+The enabled operating point at ss_1p08V_0C under mismatch
+----------------------------------------------------------
+
+These runs are of 2026-12-26, on the extracted core. The folders under build/op/ hold
+copies of signoff's run folders rerun with ``op`` alone and the changes named; they
+are not committed.
+
+**Failing case (design review, case 25).** ``signoff sim signoff/bomac.toml iq
+--corner ss_1p08V_0C --samples 50`` (build/dev/iq_cold50): 13 of 50 samples gave no
+value, and the operating point of the same circuits found alone (build/op/b50) came
+by dynamic gmin stepping in 17 of 51 runs (nominal and 50 samples), by source
+stepping in 22 and as a transient operating point in 12. The loop at 30 pF fell back
+to a transient operating point in 6 of 20 samples (build/dev/loop_cold20). The
+schematic converged by dynamic gmin stepping in all 21 of its runs at the same corner
+(build/dev/iq_cold20s).
+
+**Cause.** With ngspice's stepping traced (``set ngdebug``), sample 9's dynamic gmin
+stepping stalls at 2.914e-8 S and its source stepping at 26.12% of the supplies,
+each at one point that ever smaller steps cannot pass.
+A sweep of the supplies from 0 to 100% (B sources on one control voltage, the
+reference current with them) shows the solution jumping between "ready" and "not
+ready" from one 0.05% step to the next near 28% of the supplies, where vbn sits at
+14 to 17 mV and the bias currents are far below their operating values.
+With bias_low driven by a source (a test of the cause, not a design) all 21 runs
+converged by dynamic gmin stepping. So the stepping paths pass through states with
+no bias, where the comparator and the clamps that it drives sit between their levels
+and the solution folds; the transient of the same sample reaches the state that
+the operating point then converges to from a close start.
+
+**What was tried in the circuit** (operating points of the iq deck, nominal and 50
+samples, counted as dynamic gmin / source stepping / transient operating point; the
+unchanged circuit gives 10/8/3 of the first 21 and 17/22/12 of all 51):
+
+- Each group of clamps held released in turn (its gate tied to the released level):
+  gp and gn 0/13/8, vabp and vabn 1/8/12, fp2 and fn2 3/12/6, MN_ab's switch 0/8/13,
+  of 21; vabn's clamp alone 20/1/0 of 21.
+- vabn's clamp on enb_i, so the NMOS stack is biased as soon as en rises: 47/3/1 of
+  51. But the floating pair then turns on at once on release, with no soft start on
+  its N side, and the held-output wake moved 25.6, 17.5, 17.7 and 6.7 mV at
+  ss_1p08V_0C, tt, ss_1p08V_70C and ff_1p32V_70C (wake_held on copies of
+  build/dev/ext_head, build/exp/c2).
+- The same with a switch in the NMOS stack's current source gated by ready_b (the P
+  side's form): 11/6/4 of 21. With the soft start moved onto MN_ab's switch (its gate
+  charged by 100 nA onto 0.5 pF from ready_b): 0/36/15 of 51.
+- vabn's clamp at 0.15/4 um: 22/22/7 of 51; at 2/0.13 um: 17/21/13.
+- Gate tunnelling and GIDL switched off in a copy of the model cards (swigate and
+  swgidl at 0, a test of the cause): every count and node voltage came out the same,
+  so either those currents play no part or the switches do not reach the compiled
+  model; not taken further.
+
+None kept both the wake and the operating point, so the circuit is unchanged.
+
+**Fix, in the benches.** benches/start.spice: a deck that needs the enabled
+operating point first wakes the same circuit, sample and corner from power-down,
+lets it settle for 30 us, copies every node of the bomac instance into nodesets and
+resets. The operating point then converges by itself as a DC solution. iq and loop
+use it. Subsets of the nodes did not do (the bias and ready nodes alone left 14 of
+51 on a transient operating point), and a start from rest (``tran ... uic``) stopped
+on too small a time step at ibias in 2 of 20 loop samples. With it,
+``signoff sim signoff/bomac.toml iq --corner ss_1p08V_0C --samples 50``
+(build/dev/iq_ns50) gives every sample a value, 4.97 to 6.20 uA, with 38 operating
+points found by dynamic and 13 by true gmin stepping, and ``signoff sim
+signoff/bomac.toml loop --corner ss_1p08V_0C --samples 20 --at cload=30p``
+(build/dev/loop_ns20) gives every sample its margins: phase margin 79.1 to 81.3 deg,
+gain margin 21.3 to 24.7 dB, 82.1 deg and 33.7 dB at least with 20 kOhm, UGB 265 to
+316 kHz. Row idd_active_mismatch_cold holds it.

@@ -112,3 +112,30 @@ def test_bench_fails_without_its_netlist(tmp_path, capsys):
     status = model.main(["--header", str(header), "--netlist", str(tmp_path / "none.spice")])
     assert status == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_compose_writes_the_start_in_with_extracted_names():
+    deck = model.compose("loop.sp", ["cells.spice"], "header.spice", flat=True)
+    assert ".include $ROOT" not in deck and "benches/start.spice" not in deck.split("\n", 2)[1]
+    assert "v(xdut.xclassab_vabn)={ns_vabn}" in deck
+    assert "let ns = v(xdut.xclassab_vabn)[k]" in deck
+    assert "xdut.xclassab.vabn" not in deck
+
+
+def test_compose_leaves_the_start_out_for_cells_without_inner_nodes():
+    deck = model.compose("loop.sp", ["model.spice"], "header.spice", start=False)
+    assert ".param settle=0" in deck
+    assert ".nodeset" not in deck and "ns_" not in deck
+    assert "alterparam settle" not in deck
+    control = deck[deck.index(".control"):]
+    # the loop's own lines stay: three states, each reset before its analyses
+    assert control.count("reset") == 1 and "foreach state 0 1 2" in control
+    assert "ac dec 40 0.01 1g" in control
+
+
+def test_a_start_without_its_reset_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/spice/bomac.spice\n.include $ROOT/benches/start.spice\n"
+                    ".control\n* start: settle\nalterparam settle = 1\nalterparam settle = 0\n.endc\n")
+    with pytest.raises(model.MeasureError):
+        model.compose(deck, ["cells.spice"], "header.spice", start=False)

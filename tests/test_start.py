@@ -1,0 +1,51 @@
+"""The bench start (benches/start.spice): every deck that includes it copies every nodeset."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+START = (ROOT / "benches" / "start.spice").read_text()
+
+
+def joined(text):
+    """The deck's lines with SPICE continuation lines joined."""
+    return re.sub(r"\n\+", " ", text)
+
+
+NODESETS = dict(re.findall(r"v\(([\w.]+)\)=\{(ns_\w+)\}", joined(START)))
+USERS = sorted(p.name for p in (ROOT / "benches").glob("*.sp") if "benches/start.spice" in p.read_text())
+
+
+def test_start_covers_the_bomac_instance():
+    # 12 nets of the top cell, 19 inside its blocks, and the output
+    assert len(NODESETS) == 32
+    assert len(set(NODESETS.values())) == 32
+    params = set(re.findall(r"\b(ns_\w+)=0", joined(START)))
+    assert params == set(NODESETS.values())
+
+
+def test_iq_and_loop_use_the_start():
+    assert USERS == ["iq.sp", "loop.sp"]
+
+
+@pytest.mark.parametrize("deck", USERS)
+def test_deck_copies_every_node_after_a_settling_transient(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    control = text[text.index(".control"):]
+    copies = re.findall(r"let ns = v\(([\w.]+)\)\[k\]\s+alterparam (ns_\w+) = \$&ns", control)
+    assert dict(copies) == NODESETS
+    settle = control.index("alterparam settle = 1")
+    tran = control.index("tran ", settle)
+    first_copy = control.index("let ns = ")
+    back = control.index("alterparam settle = 0")
+    assert settle < tran < first_copy < back
+    # the copies take effect only through a reset, before the analyses that need them
+    assert control[back:].lstrip().split("\n", 2)[1].strip() == "reset"
+
+
+@pytest.mark.parametrize("deck", USERS)
+def test_settle_holds_en_low_first(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert "Ven en_source 0 pwl(0 {vdd * (1 - settle)} 1u {vdd * (1 - settle)} 1.01u {vdd})" in text

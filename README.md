@@ -42,6 +42,7 @@ wake row, the fault that needs it and the signal-path margin row are open
 |---|---|---|---|---|---|
 | Active supply current, follower at 0.4 V, 20 pF | at most 8 | 6.00 | uA | tt | extracted layout |
 | Active supply current, every one of 50 mismatch samples | at most 8 | 7.05 | uA | tt, sample 17 | extracted layout |
+| Active supply current, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 8 | 6.20 | uA | ss_1p08V_0C, sample 17 | extracted layout, `signoff sim` of 2026-12-26 |
 | Power-down supply current, output held anywhere between the rails | at most 50 | 15.5 | nA | ff_1p32V_70C | extracted layout |
 | Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.6 | kHz | ss_1p08V_70C | extracted layout |
 | Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.7 | deg | ff_1p32V_70C, 30 pF | extracted layout |
@@ -83,6 +84,17 @@ testbench finds the top mirror (MP_mir2) closest to its Vdsat at every corner: 3
 the previous `make check` gave 71.5 dB of DC gain and 2.94 mV of follower error at
 ff_1p32V_70C, with a sink in triode there, and a held-output excursion of up to
 20.5 mV.
+
+The row idd_active_mismatch_cold and the loop under mismatch at ss_1p08V_0C come
+from this repository's benches with the bench start (benches/start.spice), which
+settles each sample from power-down and starts the operating point from there,
+because from the solver's default start a quarter of the samples there fell back to
+a transient operating point (design review, case 25). `signoff sim signoff/bomac.toml
+iq --corner ss_1p08V_0C --samples 50 -j 4 --out build/dev/iq_ns50` of 2026-12-26
+gives every sample a value, 4.97 to 6.20 uA, and `signoff sim signoff/bomac.toml loop
+--corner ss_1p08V_0C --samples 20 --at cload=30p -j 4 --out build/dev/loop_ns20` gives
+every sample its margins: at least 79.1 deg and 21.3 dB, and 82.1 deg and 33.7 dB
+with 20 kOhm.
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
 at 5 pF stays between 19.6 and 20.9 dB and the phase margin between 81.4 and

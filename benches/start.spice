@@ -2,8 +2,8 @@
 *
 * At ss_1p08V_0C under mismatch the solver loses the enabled operating point from its default start:
 * dynamic and true gmin stepping and source stepping each stall at one point that they cannot pass,
-* and ngspice falls back to a transient operating point, which the posts reject (12 of 51 iq runs, 6
-* of 20 loop runs at 30 pF). The stepping passes through states in which the bias is not up and the
+* and ngspice falls back to a transient operating point, which the posts reject (12 of 51 operating
+* points of the iq deck's circuit, build/op/b50; 6 of 20 loop runs at 30 pF, build/dev/loop_cold20). The stepping passes through states in which the bias is not up and the
 * bias-ready comparator, and the clamps that it drives, sit between their levels; source stepping
 * stalled at 20 to 26% of the supplies. The transient of the same sample reaches the state that the
 * operating point converges to from a close start, so the circuit is not bistable there.
@@ -14,6 +14,8 @@
 * (alterparam), and resets with settle = 0. The operating point then starts from those nodesets and,
 * once they are released, converges by itself as a DC solution, with the solver options as they are.
 * A start from rest (tran ... uic) stopped on too small a time step at ibias in 2 of 20 loop samples.
+* In the loop deck the settling transient includes the 10 mV input step at 1 us, so out's nodeset
+* sits 10 mV above the operating point; every sample still converged (build/dev/loop_ns20).
 *
 * Every node, because subsets did not do: in trials with a start from rest on the operating point of
 * the iq deck at ss_1p08V_0C, nominal and 50 samples (build/op, 2026-12-26), nodesets on the bias and

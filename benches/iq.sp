@@ -23,8 +23,8 @@ reset
 * start: wake from power-down and settle, then take every node's voltage for its nodeset (benches/start.spice)
 alterparam settle = 1
 reset
-save v(xdut.en_i) v(xdut.enb_i) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.gp) v(xdut.gn) v(xdut.fp2) v(xdut.fn2) v(xdut.ready) v(xdut.ready_b) v(xdut.xenable.y) v(xdut.xenable.s) v(xdut.xenable.x) v(xdut.xbias.vbn_in) v(xdut.xbias.ref_d) v(xdut.xbias.ref_m) v(xdut.xbias.bpc_d) v(xdut.xstage1.d1) v(xdut.xstage1.fn1) v(xdut.xstage1.fp1) v(xdut.xstage1.tail) v(xdut.xready.bias_low) v(xdut.xready.det_d) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn) v(xdut.xclassab.nab) v(xdut.xclassab.pstack) v(xdut.xclassab.pstack_d) v(xdut.xclassab.nstack) v(out)
-tran 100n 30u
+save v(xdut.en_i) v(xdut.enb_i) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.gp) v(xdut.gn) v(xdut.fp2) v(xdut.fn2) v(xdut.ready) v(xdut.ready_b) v(xdut.xenable.y) v(xdut.xenable.s) v(xdut.xenable.x) v(xdut.xbias.vbn_in) v(xdut.xbias.ref_d) v(xdut.xbias.ref_m) v(xdut.xbias.bpc_d) v(xdut.xstage1.d1) v(xdut.xstage1.fn1) v(xdut.xstage1.fp1) v(xdut.xstage1.tail) v(xdut.xready.bias_low) v(xdut.xready.det_d) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn) v(xdut.xclassab.nab) v(xdut.xclassab.pstack) v(xdut.xclassab.pstack_d) v(xdut.xclassab.nstack) v(out) v(xdut.xbias.upx_g) v(xdut.xbias.refx_d) v(xdut.boost_b) v(xdut.boost_bb) v(xdut.xclassab.abd) v(xdut.xready.det_g) v(xdut.xready.det_ng) v(xdut.xready.dly) v(xdut.xready.dly1) v(xdut.xready.settled) v(xdut.boost)
+tran 10n 30u uic
 let k = length(time) - 1
 let ns = v(xdut.en_i)[k]
 alterparam ns_en_i = $&ns
@@ -90,6 +90,28 @@ let ns = v(xdut.xclassab.nstack)[k]
 alterparam ns_nstack = $&ns
 let ns = v(out)[k]
 alterparam ns_out = $&ns
+let ns = v(xdut.xbias.upx_g)[k]
+alterparam ns_upx_g = $&ns
+let ns = v(xdut.boost_bb)[k]
+alterparam ns_boost_bb = $&ns
+let ns = v(xdut.boost_b)[k]
+alterparam ns_boost_b = $&ns
+let ns = v(xdut.xclassab.abd)[k]
+alterparam ns_abd = $&ns
+let ns = v(xdut.xbias.refx_d)[k]
+alterparam ns_refx_d = $&ns
+let ns = v(xdut.xready.det_g)[k]
+alterparam ns_det_g = $&ns
+let ns = v(xdut.xready.det_ng)[k]
+alterparam ns_det_ng = $&ns
+let ns = v(xdut.xready.dly)[k]
+alterparam ns_dly = $&ns
+let ns = v(xdut.xready.dly1)[k]
+alterparam ns_dly1 = $&ns
+let ns = v(xdut.xready.settled)[k]
+alterparam ns_settled = $&ns
+let ns = v(xdut.boost)[k]
+alterparam ns_boost = $&ns
 alterparam settle = 0
 reset
 delete all

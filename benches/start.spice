@@ -13,14 +13,24 @@
 * about four times its wake-up, copies the node voltages at the end into the parameters below
 * (alterparam), and resets with settle = 0. The operating point then starts from those nodesets and,
 * once they are released, converges by itself as a DC solution, with the solver options as they are.
-* A start from rest (tran ... uic) stopped on too small a time step at ibias in 2 of 20 loop samples.
+* The settling transient starts from rest (tran ... uic), with en low for its first microsecond.
+* From the power-down operating point instead, the solver lost its way once the switched NMOS
+* reference, the detector's latch and the timer were added: in 16 of 50 samples at ss_1p08V_0C
+* from nodesets of 0 (build/dev/p2k), and at ss_1p08V_0C without mismatch in the loop deck even
+* from nodesets at the power-down levels (build/dev/c_loop). Before them, a start from rest with
+* 100 ns steps stopped on too small a time step at ibias in 2 of 20 loop samples.
+* The settling transient steps at most 10 ns: with 100 ns steps it stopped on too small a time step
+* at ibias, as the bias-ready comparator's output left its rail, in 4 to 7 of 50 samples at tt with
+* the switched NMOS reference, and with 200 ns steps in 4 of 50 before it (build/dev/p2_iq_tt,
+* build/dev/base_iq_200n); 10 and 20 ns steps left none (build/dev/p2_iq_10n, p2_iq_20n).
 * In the loop deck the settling transient includes the 10 mV input step at 1 us, so out's nodeset
 * sits 10 mV above the operating point; every sample still converged (build/dev/loop_ns20).
 *
 * Every node, because subsets did not do: in trials with a start from rest on the operating point of
 * the iq deck at ss_1p08V_0C, nominal and 50 samples (build/op, 2026-12-26), nodesets on the bias and
 * ready nodes alone left 14 of 51 on a transient operating point, and all but the enable buffer's
-* three inner nodes 1 of 51; all 32 left none. The copying lines sit in each deck's control section,
+* three inner nodes 1 of 51; all 32 left none. The nodes added since (the switched reference's,
+* the detector's and the floating pair's switches) are copied with the rest. The copying lines sit in each deck's control section,
 * because the names are the schematic's and signoff turns them into the extracted core's there.
 .param settle=0
 .param ns_en_i=0 ns_enb_i=0 ns_vbn=0 ns_vbnc=0 ns_vbp=0 ns_vbpc=0
@@ -28,7 +38,9 @@
 + ns_y=0 ns_s=0 ns_x=0 ns_vbn_in=0 ns_ref_d=0 ns_ref_m=0
 + ns_bpc_d=0 ns_d1=0 ns_fn1=0 ns_fp1=0 ns_tail=0 ns_bias_low=0
 + ns_det_d=0 ns_vabp=0 ns_vabn=0 ns_nab=0 ns_pstack=0 ns_pstack_d=0
-+ ns_nstack=0 ns_out=0
++ ns_nstack=0 ns_out=0 ns_upx_g=0 ns_refx_d=0 ns_det_g=0 ns_boost_b=0 ns_abd=0
++ ns_boost_bb=0 ns_det_ng=0
++ ns_dly=0 ns_dly1=0 ns_settled=0 ns_boost=0
 .nodeset v(xdut.en_i)={ns_en_i} v(xdut.enb_i)={ns_enb_i} v(xdut.vbn)={ns_vbn} v(xdut.vbnc)={ns_vbnc}
 + v(xdut.vbp)={ns_vbp} v(xdut.vbpc)={ns_vbpc} v(xdut.gp)={ns_gp} v(xdut.gn)={ns_gn}
 + v(xdut.fp2)={ns_fp2} v(xdut.fn2)={ns_fn2} v(xdut.ready)={ns_ready} v(xdut.ready_b)={ns_ready_b}
@@ -37,3 +49,7 @@
 + v(xdut.xstage1.fn1)={ns_fn1} v(xdut.xstage1.fp1)={ns_fp1} v(xdut.xstage1.tail)={ns_tail} v(xdut.xready.bias_low)={ns_bias_low}
 + v(xdut.xready.det_d)={ns_det_d} v(xdut.xclassab.vabp)={ns_vabp} v(xdut.xclassab.vabn)={ns_vabn} v(xdut.xclassab.nab)={ns_nab}
 + v(xdut.xclassab.pstack)={ns_pstack} v(xdut.xclassab.pstack_d)={ns_pstack_d} v(xdut.xclassab.nstack)={ns_nstack} v(out)={ns_out}
++ v(xdut.xbias.upx_g)={ns_upx_g} v(xdut.xbias.refx_d)={ns_refx_d} v(xdut.xready.det_g)={ns_det_g}
++ v(xdut.boost_b)={ns_boost_b} v(xdut.xclassab.abd)={ns_abd}
++ v(xdut.boost_bb)={ns_boost_bb} v(xdut.xready.det_ng)={ns_det_ng}
++ v(xdut.xready.dly)={ns_dly} v(xdut.xready.dly1)={ns_dly1} v(xdut.xready.settled)={ns_settled} v(xdut.boost)={ns_boost}

@@ -304,6 +304,49 @@ def noise(folder):
     return {"vn_nv": float(density) * 1e9}
 
 
+# the power_cycle bench's off windows, edge middle to edge middle
+CYCLE_OFF = (0.2e-6, 1e-6, 5e-6)
+CYCLE_NAMES = ("dev_0p2us_mv", "dev_1us_mv", "dev_5us_mv")
+CYCLE_TAIL = 40e-6
+
+
+def power_cycle(folder):
+    """Deviation of the held output from its value before the first off window.
+
+    excursion_mv is the largest over the record from the first falling edge of en on;
+    entry_kick_mv is the signed deviation at the end of the 5 us off window, where the
+    output rests wherever entering power-down left it.
+    """
+    data = read_wrdata(Path(folder) / "power_cycle.txt", ["v(out)", "v(en)"])
+    t, out, en = data["time"], data["v(out)"], data["v(en)"]
+    vdd = corner_vdd()
+    edges = []
+    after = t[0]
+    for off in CYCLE_OFF:
+        down = crossing_time(t, en, vdd / 2, "falling", after)
+        up = crossing_time(t, en, vdd / 2, "rising", down)
+        if abs((up - down) - off) > 0.02 * off:
+            raise MeasureError(f"an off window lasts {(up - down) * 1e6:.3f} us, not {off * 1e6:g} us")
+        edges.append((down, up))
+        after = up
+    if t[-1] < edges[-1][1] + CYCLE_TAIL:
+        raise MeasureError(f"the record ends {(t[-1] - edges[-1][1]) * 1e6:.1f} us after the last wake, "
+                           f"not {CYCLE_TAIL * 1e6:g} us")
+    held = float(np.interp(edges[0][0], t, out))
+    if abs(held - 0.4) > WAKE_BAND:
+        raise MeasureError(f"the follower rests at {held:.4f} V before the first off window, not at 0.4 V")
+    figures = {"start_v": held}
+    ends = [down for down, _ in edges[1:]] + [t[-1]]
+    for name, (down, _), end in zip(CYCLE_NAMES, edges, ends):
+        window = (t >= down) & (t <= end)
+        if window.sum() < 100:
+            raise MeasureError("fewer than 100 samples from an off window to the next")
+        figures[name] = float(np.max(np.abs(out[window] - held))) * 1e3
+    figures["excursion_mv"] = max(figures[name] for name in CYCLE_NAMES)
+    figures["entry_kick_mv"] = (float(np.interp(edges[-1][1], t, out)) - held) * 1e3
+    return figures
+
+
 BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "en_level": en_level,
            "wake_held": wake_held, "offset": offset, "follower": follower, "icmr": icmr,
-           "noise": noise}
+           "noise": noise, "power_cycle": power_cycle}

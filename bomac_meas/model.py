@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL_LINE = ".include $ROOT/spice/bomac.spice"
 BENCH_INCLUDE = ".include $ROOT/benches/"
 START_INCLUDE = BENCH_INCLUDE + "start.spice"
+POWERDOWN_INCLUDE = BENCH_INCLUDE + "powerdown.spice"
 WRAPPER = ROOT / "model" / "bomac.spice"
 CARD = "bomac_model.spice"
 LOAD = 20e-12
@@ -37,8 +38,9 @@ def compose(deck, cells, header, flat=False, start=True):
     of the schematic include. A bare name is a deck in benches/. With flat, probes of
     nets inside blocks take the names that extraction gives them. The benches' own
     includes are written into the deck, so their probes are renamed too. Without
-    start, the bench start (benches/start.spice) and the lines of the control section
-    that settle the circuit for it are left out, for cells that have no inner nodes."""
+    start, the bench starts (benches/start.spice and benches/powerdown.spice) and the
+    lines of the control section that settle the circuit for them are left out, for
+    cells that have no inner nodes."""
     deck = ROOT / "benches" / deck if isinstance(deck, str) else Path(deck)
     lines = deck.read_text().splitlines()
     if CELL_LINE not in lines:
@@ -65,8 +67,10 @@ def compose(deck, cells, header, flat=False, start=True):
 
 
 def without_start(deck, lines):
-    """The deck's lines without the bench start: its include becomes settle = 0, and
-    each settling block, from its '* start:' comment to the reset after settle = 0, goes."""
+    """The deck's lines without the bench starts: the power-down start's include goes, the
+    start's include becomes settle = 0, and each settling block, from its '* start:'
+    comment to the reset after settle = 0, goes."""
+    lines = [line for line in lines if line != POWERDOWN_INCLUDE]
     if START_INCLUDE not in lines:
         return lines
     kept, skipping, back = [], False, False
@@ -258,7 +262,7 @@ def run_bench(folder, header, netlist):
     model_gain = loop_gain(model_run, "loop_v0", "loop_i0", gain_margin=False)
     model_loop = {"ugb_khz": model_gain.ugb / 1e3, "a0_db": model_gain.a0,
                   "pm_unloaded_deg": model_gain.pm}
-    model_tran = transient(simulate(folder, "model_tran", "model_tran.sp", model_cells, header), vdd)
+    model_tran = transient(simulate(folder, "model_tran", "model_tran.sp", model_cells, header, start=False), vdd)
 
     model = {"ugb_khz": model_loop["ugb_khz"], "a0_db": model_loop["a0_db"],
              "pm_deg": model_loop["pm_unloaded_deg"], "slew_v_per_us": model_tran["slew_v_per_us"],

@@ -41,7 +41,7 @@ SIGNAL_PATH = [
     ("MP_mir2", PMOS, "fp2", "xstage1_d1", "vdd"),
 
     # floating pair
-    ("MP_ab", PMOS, "gn", "xclassab_vabp", "gp"),
+    ("MP_ab", PMOS, "xclassab_abd", "xclassab_vabp", "gp"),
     ("MN_ab", NMOS, "gp", "xclassab_vabn", "xclassab_nab"),
 
     # output pair

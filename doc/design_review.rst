@@ -314,8 +314,9 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
    * - Reviewer: a power-down of 20 ns to 5 us moves the output by about 30 mV
        at ff_1p32V_70C.
      - serious
-     - None yet; same cause as the held-output wake.
-     - No testbench yet; open in signoff/pending.
+     - Since measured by the power_cycle testbench and cut from 36 to 43 mV to
+       6 to 11 mV (Power transitions, below).
+     - Row power_cycle_excursion; open in signoff/pending.
    * - Reviewer: holding fp2 and fn2 at the rails moves the held output on
        entering power-down, by -17 mV at ss_1p08V_0C.
      - minor
@@ -324,12 +325,14 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
        drives gn to 1 V while the gp clamp closes (doc/failures.rst, Entering
        power-down, and the wake dip again). A switch in MP_ab's drain path cuts
        it to 2.9 to 4.4 mV, but every form of it tipped the enabled operating
-       point at ss_1p08V_0C into a transient operating point, so the circuit is
-       unchanged until case 25 is cured.
+       point at ss_1p08V_0C into a transient operating point until case 25 was
+       cured. A transmission gate in MP_ab's drain now cuts the step to -3.6 to
+       +0.7 mV (Power transitions, below).
      - wake_held prints entry_kick_mv and entry_step_mv at every corner
        (``signoff sim signoff/bomac.toml wake_held --out build/dev/ext_head``:
        -28.6, -25.3, -29.1 and -7.2 mV at ss_1p08V_0C, tt, ss_1p08V_70C and
-       ff_1p32V_70C); open in signoff/pending.
+       ff_1p32V_70C, then); now 0.7, -1.6, -1.0 and -3.6 mV (build/dev/full3),
+       and row power_cycle_excursion.
    * - Reviewer: the en_level bench stops at the turn-on on the schematic at tt
        and ss_1p08V_0C, with too small a time step on ibias.
      - minor
@@ -341,12 +344,12 @@ under build/review/, not kept). Extracted figures are from ``make check`` of
    * - Reviewer: the release is a live comparison, so a 1 us dip of the bench
        reference clamped the gates again and moved out by 63 mV.
      - minor now
-     - None. Every latch tried stopped the enabled operating point converging
-       at ss_1p08V_0C; with the solver options now in use they converge without
-       mismatch, but 1 to 10 of 50 mismatch samples at ss_1p08V_0C still fall
-       back to a transient operating point, and so does a comparator with
-       hysteresis (doc/failures.rst).
-     - Open in signoff/pending.
+     - Since the bench start of case 25, a latch: once the switch-over timer has
+       run, MN_det_hold holds bias_low low until en falls and the detector
+       stops (Power transitions, below). Every latch tried before stopped the
+       enabled operating point converging at ss_1p08V_0C (doc/failures.rst).
+     - No testbench yet dips the reference after the release; open in
+       signoff/pending (wake_release_hold).
    * - Reviewer: VIL is 0.285 VDD at fs, 1.08 V, 0 C, and the power-down
        current at ff_1p32V_70C rises with en to 78 nA at 0.33 V.
      - minor
@@ -362,8 +365,10 @@ Power transitions
 -----------------
 
 A review of the extracted core for duty-cycled use reported the cases below
-(design review, cases 25 to 27, 30 and 33). Case 25 is cured in the benches; the
-others are open.
+(design review, cases 25 to 27, 30 and 33). Extracted figures are from ``signoff run
+signoff/bomac.toml -j 8 --out build/dev/full3`` of 2026-12-26 unless a row names
+another run; doc/failures.rst (The wake's current and short power-downs) gives the
+attempts behind each fix.
 
 .. list-table::
    :header-rows: 1
@@ -382,29 +387,56 @@ others are open.
        comparator and its clamps sit between their levels and the solution folds
        (doc/failures.rst, The enabled operating point at ss_1p08V_0C under
        mismatch, with the circuit changes tried). The benches that need the
-       enabled operating point (iq, loop) first wake the same circuit, sample and
-       corner from power-down, settle it and start the operating point from
-       nodesets of every node (benches/start.spice); it then converges by itself
-       as a DC solution.
+       enabled operating point (iq, loop) first settle the same circuit, sample
+       and corner for 30 us from rest with en low for its first microsecond, and
+       start the operating point from nodesets of every node
+       (benches/start.spice); it then converges by itself as a DC solution. The
+       decks that start with en low take nodesets at the power-down levels
+       (benches/powerdown.spice), since the switch-over and latch below made the
+       power-down operating point at ss_1p08V_0C fall back as well.
      - Row idd_active_mismatch_cold (iq, 50 samples at ss_1p08V_0C): every sample
-       gives a value, 4.97 to 6.20 uA (build/dev/iq_ns50). ``signoff sim
-       signoff/bomac.toml loop --corner ss_1p08V_0C --samples 20 --at
-       cload=30p --out build/dev/loop_ns20``: every sample gives its margins,
-       phase margin 79.1 deg and gain margin 21.3 dB at worst, 82.1 deg and
-       33.7 dB with 20 kOhm. The other benches with an enabled operating point
-       (iout, offset, follower, icmr, noise, wake_held, model, vds_margin) are
-       not changed and are not run under mismatch at ss_1p08V_0C.
+       gives a value, 4.28 to 5.57 uA. ``signoff sim signoff/bomac.toml loop
+       --corner ss_1p08V_0C --samples 20 --at cload=30p -j 8 --out
+       build/dev/loop_cold20b``: every sample gives its margins, phase margin
+       78.7 deg and gain margin 19.5 dB at worst, 81.8 deg and 29.7 dB with 20
+       kOhm, UGB 269 to 302 kHz. The other benches with an enabled operating
+       point (iout, offset, follower, icmr, noise, wake_held, power_cycle,
+       model, vds_margin) do not use the start and are not run under mismatch at
+       ss_1p08V_0C.
    * - Cases 26 and 30: the detector draws 300 nA at all times and the NMOS
        reference runs at 400 nA, so idd_active at tt rose from 5.33 to 6.00 uA.
      - serious
-     - None yet.
-     - Not built; open in signoff/pending (idd_active_budget).
+     - A timer (50 nA into 32 um2 of NMOS gate) runs once the clamps release and
+       then switches three of the reference's four PMOS units and three of its
+       four NMOS fingers out together: the fingers, a diode of their own, leave
+       vbn through a switch that carries only their mismatch with the units,
+       and then the units' gate goes from vbp to vdd. The detector latches its
+       release and stops: MN_det's gate leaves vbn, MN_det_hold holds bias_low,
+       and MP_det's gate goes from vbp to vdd. No channel changes its charge on
+       vbn or vbp, which a first form on the extracted core did.
+     - Row idd_active_budget: 5.40 uA at tt (5.33 uA before the detector, 6.00
+       uA with it); idd_active_mismatch 4.78 to 6.33 uA over 50 samples at tt.
+       The detector's current after the release is MP_det's leakage with its
+       gate at vdd. Reported at every corner: bias start-up 7.3, 6.9, 7.8 and
+       7.7 us, above the 6 us budget (open in signoff/pending); wake-up 7.3,
+       8.3, 8.4 and 6.6 us; loop margins at every corner and load 79.6 deg and
+       19.5 dB at worst, against 79.7 deg and 20.2 dB before (``make check`` of
+       2026-12-25). With the
+       switch-over held off in copies of the extracted netlist, wake_held gave
+       8.9, 9.9, 9.5 and 3.5 mV against 8.9, 9.4, 9.5 and 3.5 mV with it, and
+       the bias start-up 5.2 to 6.2 us.
    * - Cases 27 and 33: short power-downs of 0.2, 1 and 5 us move a held output
        by 36 to 43 mV, and at the end of a 5 us off window it sits 25 to 28 mV
        low.
      - serious
-     - None yet.
-     - No testbench yet; open in signoff/pending (power_cycle_excursion).
+     - The power_cycle testbench measures it. On entry, MP_ab's drain reaches gn
+       through a transmission gate that opens as en_i falls, before the gp clamp
+       closes, and MN_fn2_hold at L = 0.5 um moves fn2 at fp2's pace. The
+       release's dip is not cured.
+     - Row power_cycle_excursion: 10.5, 10.1, 11.0 and 6.4 mV at tt,
+       ss_1p08V_0C, ss_1p08V_70C and ff_1p32V_70C, the same for each off time;
+       at the end of the 5 us window out sits -3.6 to +0.9 mV off. Missed after
+       four recorded attempts; open in signoff/pending.
 
 Room for the signal path
 ------------------------

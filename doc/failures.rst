@@ -633,3 +633,149 @@ signoff/bomac.toml loop --corner ss_1p08V_0C --samples 20 --at cload=30p``
 (build/dev/loop_ns20) gives every sample its margins: phase margin 79.1 to 81.3 deg,
 gain margin 21.3 to 24.7 dB, 82.1 deg and 33.7 dB at least with 20 kOhm, UGB 265 to
 316 kHz. Row idd_active_mismatch_cold holds it.
+
+The wake's current and short power-downs
+----------------------------------------
+
+These runs are of 2026-12-26. Runs named by a folder under build/dev/ were made with
+``signoff sim`` or ``signoff run``; the single-deck trials were copies of those run
+folders with one change each in the netlist (a test of the cause unless named as a
+design), run with ngspice alone, and are not kept. Held-output figures are
+wake_held's excursion_mv, and short power-down figures power_cycle's excursion_mv, at
+tt, ss_1p08V_0C, ss_1p08V_70C and ff_1p32V_70C, in that order. Before this work the
+schematic gave 4.52, 6.61, 4.61 and 2.87 mV for the held-output wake.
+
+**Switching the NMOS reference down to 100 nA.** The reference ran at 400 nA (four
+MP_up units into four MN_ref fingers) only to charge vbn fast, and the detector drew
+300 nA at all times, which took idd_active at tt from 5.33 to 6.00 uA. Cutting three
+of MP_up's units alone dropped vbn 47 mV and the sinks below the pair's current
+(design review). Three units and three fingers now leave together. What did not do:
+
+- Both switches in the sources (a PMOS above the units, an NMOS under the fingers):
+  the units' capacitance kept feeding vbn once open and held it 7 mV high for
+  microseconds (schematic).
+- Switching over at the release itself: at ff_1p32V_70C the release comes at half
+  the final current, the 100 nA left vbn 26 mV low for microseconds, and the held
+  output moved 15 mV on waking (schematic). Fix: a timer, about 3 us of 50 nA into
+  32 um2 of NMOS gate, switches over once gp and gn have settled.
+- The timer on one slow inverter: on its slow edge one path opened before the other
+  and vbn dipped 5 mV (schematic). Fix: two more inverters make the edges a few
+  nanoseconds long.
+- A switch in the timer's current source: it left a node between two open PMOS in
+  power-down, and the power-down operating point at ss_1p08V_0C lost its way in 15
+  of 50 mismatch samples. Fix: MN_dly_rst holds the timer's capacitor empty until
+  the release, and the timer's current stops once the capacitor reaches vdd.
+- Both switches in the drains, opened together: clean on the schematic, but on the
+  extracted core vbp rose 21 mV and vbn fell 7 mV at the switch-over, the bias
+  start-up took 8.1 to 9.7 us (build/dev/full1), and with the entry kick cured the
+  held-output wake at ff_1p32V_70C went from 1.0 mV with the switch-over held off to
+  9.4 mV. Taking the wiring capacitance between the switched nets and vbp or vbn out
+  of the netlist moved the start-up at ff_1p32V_70C only from 9.7 to 9.2 us, and a
+  dummy NMOS on vbn driven by the opposite edge not at all.
+- The fingers' drain switch opened first, so that it carries only the mismatch of
+  the units' and fingers' currents, and then a switch in the units' source: the
+  source fell 0.3 V and pulled vbp down 13 mV through the units' gate-source
+  capacitance, and the held output moved 13 mV at tt (schematic, build/dev/c_wh).
+- The units' gate switched from vbp to vdd instead, with the fingers' gates on vbn:
+  vbn still fell 6 mV on the extracted core (build/dev/full2, the bias start-up 8.3 to
+  9.6 us). The fingers are 10 um long and hold about 17 fC of channel charge at
+  300 nA; as refx_d fell to vss under them, their drain ends filled with charge drawn
+  through their gates from vbn.
+
+Fix: the fingers are a diode of their own on refx_d, joined to vbn through
+MN_refx_sw, which opens first; then MP_upx_pass and MP_upx_off move the units' gate
+from vbp to vdd, one inverter apart, and every channel that changes its charge does
+it on a gate that is no longer on vbp or vbn. On the extracted core the bias start-up
+is then 7.3, 6.9, 7.8 and 7.7 us (build/dev/full3), against 5.2, 6.2, 5.9 and 5.9 us
+with the switch-over held off in copies of the same netlist: still above the 6 us
+budget, and listed in signoff/pending. The held-output wake is the same with and
+without it: 8.9, 9.4, 9.5 and 3.5 mV against 8.9, 9.9, 9.5 and 3.5 mV.
+
+**The detector's current.** The detector drew 300 nA against 400 nA so that bias_low
+falls fast enough for the release. A detector at 25 nA against 33 nA released 0.5 us
+later and the held output moved 8.8 mV instead of 2.2 mV at tt (schematic). Instead
+the detector keeps its current until the timer has run, then latches and stops. What
+did not do:
+
+- The latch closed at ready itself: the comparator snapped, the clamps let go on a
+  sharper edge, and the held output moved 4.8 mV at ff_1p32V_70C against 2.9 mV.
+- A switch in MP_det's source (MP_det_off), at 0.3/0.5 um: its drop took 15% off
+  MP_det's current and moved the release. At 1/0.13 um, vbp fell 6 mV at tt as it
+  opened, the source falling under MP_det's gate-source capacitance, and the held
+  output moved 6.8 mV; with MP_det's gate switched instead, 4.6 mV (schematic,
+  build/dev/e_wh, f_wh).
+- MN_det_sw above MN_det and MN_det_hold: det_d, kept low through a 0.2 us
+  power-down, pulled bias_low through its threshold by charge sharing as en rose,
+  and the latch closed with vbn at 0. MN_det_sw now sits at the bottom of the stack.
+- MN_det's gate left on vbn while bias_low fell under it at the latch: with the latch
+  held off in a copy of the extracted netlist the bias start-up at ff_1p32V_70C went
+  from 9.6 to 8.9 us (build/dev/full2), the same 10 um channel charge as the
+  reference's fingers. MN_det's gate is now switched off vbn before MN_det_hold
+  closes.
+- MP_ready and MP_ready_b at L = 3 and 6 um, for a slower release edge: better at
+  ff_1p32V_70C, worse at the slow corners, and too small a time step in the settling
+  transients.
+
+**The timer's first inverter.** At 0.3/1 um it conducted through both devices while
+the timer's ramp crossed its threshold for about a microsecond, 3 uA at
+ff_1p32V_70C, and idd_en_level rose to 10.3 uA there on the enable's slow ramp
+(build/dev/full2). At 0.15/8 um: 7.59 uA (single-deck trial), 7.34 uA in
+build/dev/full3.
+
+**Operating points.** With the switched reference, the latch and the timer, the
+power-down operating point failed every kind of stepping and fell back to a transient
+operating point in 16 of 50 mismatch samples of the iq deck's settling transient at
+ss_1p08V_0C (build/dev/p2k); the circuit before them gave none (build/dev/base_iq in
+a worktree of the previous commit). In trials on those 16: no nodesets at all, 10
+still failed; an NMOS holding det_d low in power-down, 9; a NOR gate that forced the
+latch open from enb_i, 11; 10 MOhm from each group of leakage-defined nodes to
+ground, 9 to 11; rshunt of 10 GOhm to 100 MOhm on every node, 12 to 5. Taking out the
+timer's current source, or the switch-over, left none, so no one node is the cause:
+the solver's path through the leakage-defined nodes is fragile, as it was for the
+enabled operating point. Nodesets at the power-down levels (the rails for the nodes
+that the enable's switches set, 0 for the rest) left none of the 50 failing
+(build/dev/p2m), but a later circuit's loop deck at ss_1p08V_0C without mismatch
+failed there again (build/dev/c_loop). Fixes, in the benches: the settling transient
+of iq and loop starts from rest (``tran ... uic``) with 10 ns steps, which every run
+since has passed (build/dev/c_loop_uic, d_iq_ss0, d_iq_tt, full3, loop_cold20b); and
+the decks that start with en low (wake, pd, en_level, model_tran) include
+benches/powerdown.spice, nodesets at the power-down levels, after the wake, pd and
+en_level decks at ss_1p08V_0C fell back to a transient operating point on the
+extracted core (build/dev/g_ext, h_ext) and converged with them.
+
+**Short power-downs: the entry kick.** The power_cycle bench (0.2, 1 and 5 us off
+windows) gave 11.0, 12.4, 15.7 and 9.3 mV on the schematic (build/dev/b1_pc), and the
+largest move came within 30 ns of each entry. A 1 ns record at ss_1p08V_70C showed
+out floating once the gate clamps closed, while MN_fn2_hold emptied fn2 in 50 ns and
+MP_fp2_hold filled fp2 over 200 ns: through Cc_n out fell 15.6 mV before fp2 caught
+up and left it 4.7 mV low. On the extracted core the held output fell 57 to 59 mV
+at the three slow corners instead (build/dev/full1), because MP_ab, with vabp still
+low on its 0.5 pF, drove gn to 0.7 V for a few nanoseconds as the gp clamp closed.
+Attempts:
+
+1. A transmission gate in MP_ab's drain, opened by en_i before ready falls: on the
+   schematic 11.0, 12.3, 15.6 and 9.3 mV (build/dev/a1_pc), no change; on copies of
+   the extracted decks the entry step fell from -57 to -59 mV to -2.1 to -3.8 mV.
+   Kept, with an NMOS that holds MP_ab's drain at vss in power-down.
+2. fp2 and fn2 shorted to each other in power-down instead of held at the rails, so
+   that charge only moves between the two equal Cc: the entry moved out 0.4 to 0.6 mV
+   at the three slow corners, but on release both output devices turned on hard from
+   the middle level and out moved 500 to 640 mV at every corner (schematic,
+   build/dev/a2_pc, a2_wh). Not kept.
+3. Both holds at the same pace, MN_fn2_hold at 0.3/0.5 um: on the schematic the entry
+   spike went and power_cycle gave 7.3, 8.5, 4.8 and 4.6 mV, now set at tt and
+   ss_1p08V_0C by the release's dip (single-deck trials on copies of build/dev/b1_pc);
+   on the extracted core it made no difference to the entry, which MP_ab set there.
+   Kept.
+4. The gate clamps also closed by en_i and enb_i, ahead of ready, since on the
+   extracted core gp and gn still moved 0.1 to 0.2 V as the bias collapsed before the
+   clamps closed and out rose 10 mV for 0.1 us: 9.0, 8.4, 7.1 and 15.1 mV, the entry
+   at ff_1p32V_70C now 15 mV (copies of build/dev/g_ext). Not kept.
+
+With 1 and 3 and the switch-over above, the extracted core gives 10.5, 10.1, 11.0 and
+6.4 mV for power_cycle and 8.9, 9.4, 9.5 and 3.5 mV for wake_held (build/dev/full3).
+The entry leaves out -1.6, +0.7, -1.0 and -3.6 mV off after a spike of 5 to 11 mV
+that returns within 0.1 us; the largest deviation is now the release's dip, the one
+recorded under Entering power-down, and the wake dip again, in which gn reaches its
+level before gp and MN_out conducts first. power_cycle_excursion stays in
+signoff/pending with these figures.

@@ -4,8 +4,8 @@ BOMAC core layout
 The core is drawn by ``layout/bomac.py`` into ``build/gds/bomac.gds`` (``make
 gds``). Every transistor is a PCell of the kit, with one instance for each
 finger of the matched arrays, and the script places and wires them for this
-core alone. The drawn macro is 178.6 um by 155.6 um. The area that counts is
-``bomac.area_um2`` from the LVS check, 27,787 um² in the run listed under
+core alone. The drawn macro is 198.0 um by 163.1 um. The area that counts is
+``bomac.area_um2`` from the LVS check, 32,286 um² in the run listed under
 Results.
 
 Floorplan
@@ -56,16 +56,16 @@ would couple about 12 fF into a cascode source.
      - Devices, left to right
      - Well
    * - NMOS array (one row)
-     - MN_sink1 and MN_sink2 (16 fingers each), MN_ref, MN_ref_mir, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers standing upright, in four groups with a dummy at each end of every group
+     - MN_sink1 and MN_sink2 (16 fingers each), MN_ref with the three fingers of MN_refx, MN_bpc and MN_pstack (2), all 1 um by 10 um fingers standing upright, in four groups with a dummy at each end of every group
      - substrate, a ptap strip under the row
    * - NMOS row
-     - MN_in, MN_inv1, MN_inv2; MN_det_sw, MN_ready, MN_ready_b; MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_ref_cas, MN_bpc_sw, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_ab_sw, MN_ab with MN_d2; MN_fn2_hold, MN_gn_clamp, MN_out with MN_d1
+     - MN_in, MN_inv1, MN_inv2; MN_det_sw, MN_det_hold, MN_det_pass, MN_det_gate_off, MN_ready, MN_ready_b, the timer's MN_dly_rst, MN_dinv1, MN_dinv2, MN_boost and its gate capacitor MN_cdly (two 2 um by 8 um fingers); MN_ibias_clamp, MN_refc, MN_vbn_clamp, MN_refx_sw, MN_boost_b, MN_boost_bb, MN_ref_cas, MN_bpc_sw, MN_vbnc_clamp; MN_cas1, MN_cas2; MN_pstack_sw, MN_vabn_clamp, MN_abd_pd, MN_abd_sw, MN_ab_sw, MN_ab with MN_d2; MN_fn2_hold, MN_gn_clamp, MN_out with MN_d1
      - substrate, a ptap strip under the row
    * - long NMOS row
-     - MN_bot and MN_fb of the Schmitt trigger (0.15 um wide, 24 and 16 um long); MN_bnc, the vbnc diode (0.15 um by 21 um); MN_ref_mir and MN_ref_in; the four fingers of MN_det, all 1 um by 10 um fingers standing upright like the array's
+     - MN_bot and MN_fb of the Schmitt trigger (0.15 um wide, 24 and 16 um long); MN_bnc, the vbnc diode (0.15 um by 21 um); MN_ref_mir and MN_ref_in; the four fingers of MN_det, all 1 um by 10 um fingers standing upright like the array's, their sources on det_d down into the gate channel
      - substrate, a ptap strip under the row
    * - PMOS row
-     - MP_top, MP_in, MP_fb, MP_inv1, MP_inv2; MP_det_rst, MP_ready, MP_ready_b; MP_up (4) interleaved with MP_det (3), 0.5 um by 2 um fingers; MP_vbp_clamp, MP_ref_sw, MP_vbpc_clamp, MP_bpc; MP_d1_clamp, MP_cas1, MP_cas2; MP_vabp_clamp, MP_ab with MP_d2; MP_fp2_hold, MP_gp_clamp, MP_out with MP_d1
+     - MP_top, MP_in, MP_fb, MP_inv1, MP_inv2; MP_det_rst, MP_ready, MP_ready_b, MP_det_pass, MP_det_gate_off, the timer's MP_dly, MP_dinv1, MP_dinv2, MP_boost, and MP_boost_b, MP_boost_bb, MP_upx_off, MP_upx_pass; MP_up and MP_upx (3) interleaved with MP_det (3), 0.5 um by 2 um fingers; MP_vbp_clamp, MP_ref_sw, MP_vbpc_clamp, MP_bpc; MP_d1_clamp, MP_cas1, MP_cas2; MP_vabp_clamp, MP_ab with MP_d2, MP_abd_sw; MP_fp2_hold, MP_gp_clamp, MP_out with MP_d1
      - n-well, an ntap between groups
    * - bias and pair
      - MP_tail (12), MP_nstack (2), MP_ref and MP_bnc, all 0.5 um by 2 um fingers; then MP_in1 and MP_in2, 8 fingers each of 5 um by 0.8 um
@@ -212,30 +212,38 @@ vabp to gn, lowers the margin. No shield wire is run beside the sensitive
 nets, because a shield adds its own capacitance to the node.
 
 The capacitance of each net in Magic's extraction of the present layout (the sum
-of every capacitor on the net in build/signoff/bomac/netlists/bomac.spice, the
-netlist that ``make check`` extracted on 2026-12-25) against the wire load that
-the schematic assumed, with the figures of the layout before the enable, ready
-and soft-start devices (``build/helper-l2/loop8``) beside them:
+of every capacitor on the net in build/dev/full3/netlists/bomac.spice, the netlist
+that ``signoff run signoff/bomac.toml -j 8 --out build/dev/full3`` extracted on
+2026-12-26) against the wire load that the schematic assumed, with the figures of
+the layout before the power-transition devices (``make check`` of 2026-12-25)
+beside them:
 
 =====  ==============  ========  =============  ==============================================
 Net    Extracted (fF)  Before    Assumed (fF)   Largest parts
 =====  ==============  ========  =============  ==============================================
-gp     15.2            13.2      15             vss 5.0, vdd 3.2, gn 2.6, nab 1.1
-gn     14.1            12.0      15             vss 5.6, gp 2.6, vabp 1.1, nab 0.9
-fp2    46.1            46.6      10             vdd 16.5, vss 14.9, d1 4.4, out 3.8
-fn2    56.5            50.2      10             vss 27.2, fn1 5.6, out 4.0, tail 3.6
-fn1    31.7            28.8      none           vss 11.3, fn2 5.6, tail 3.7, d1 3.0
-out    83.9            83.4      40             vss 70.5, fn2 4.0, fp2 3.8, vdd 2.4
+gp     16.2            15.2      15             vss 4.5, vdd 3.0, gn 1.7, vabp 1.5
+gn     14.3            14.1      15             vss 7.1, gp 1.7, abd 1.5, nab 1.0
+fp2    49.5            46.1      10             vdd 18.1, vss 15.4, d1 4.4, out 4.1
+fn2    57.4            56.5      10             vss 27.8, fn1 6.4, out 3.8, tail 3.6
+fn1    32.8            31.7      none           vss 11.6, fn2 6.4, tail 3.6, d1 3.4
+out    85.0            83.9      40             vss 71.0, fp2 4.1, fn2 3.8, nstack 2.6
 =====  ==============  ========  =============  ==============================================
 
-gp now carries 0.2 fF more than the schematic assumed; the loop rows, which run on
-this extraction, hold (gain margin 20.1 dB worst in that run). fn1
-couples 0.24 fF into vbnc and fn2 0.14 fF. inn carries 18.9 fF, of which
-2.8 fF goes to inp and 0.3 fF to vbp. fn2 is longer than fn1 because its riser
-also reaches Cc_n, and out because its Metal5 bar runs from the output devices
-to the capacitors. The risers of fp1 and fp2 run side by side, which costs
-nothing measurable: in the loop deck of ``build/helper-l2/loop6``, removing
-their 3.0 fF of coupling moved the gain margin by 0.02 dB.
+gp now carries 1.2 fF more than the schematic assumed; the loop rows, which run on
+this extraction, hold (gain margin 19.5 dB worst in that run, 20.2 dB before). fn1
+couples 0.52 fF into vbnc and fn2 0.20 fF. inn carries 18.2 fF, of which 2.8 fF
+goes to inp. fn2 is longer than fn1 because its riser also reaches Cc_n, and out
+because its Metal5 bar runs from the output devices to the capacitors. The risers
+of fp1 and fp2 run side by side, which costs nothing measurable: in the loop deck
+of ``build/helper-l2/loop6``, removing their 3.0 fF of coupling moved the gain
+margin by 0.02 dB.
+
+vbn and vbp carry the switch-over's nets beside them: vbn 12.8 fF to refx_d and
+7.8 fF to MN_det's gate, vbp 6.7 fF to MP_det's gate and 3.5 fF to boost_bb, out
+of 147 and 52 fF. These move as the NMOS reference switches down. In an earlier
+form of the switch-over, taking the wiring between the switched nets and vbp or vbn
+out of the extracted netlist moved the bias start-up at ff_1p32V_70C by 0.5 us
+(doc/failures.rst); the start-up's excess over its budget is open in signoff/pending.
 
 vbnc is a bias node set by the small current in MN_bnc, so whatever couples
 into it moves both cascode gates. In the loop deck of

@@ -597,8 +597,8 @@ def floorplan(library):
         return [finger(f"MN_sink{side}", f"fn{side}") for side in pattern]
 
     groups = [
-        [finger("MN_ref", "vbn"), finger("MN_ref", "vbn")],
-        [finger("MN_ref", "vbn"), finger("MN_ref", "vbn")],
+        [finger("MN_ref", "vbn"), finger("MN_refx", "refx_d", "refx_d")],
+        [finger("MN_refx", "refx_d", "refx_d"), finger("MN_refx", "refx_d", "refx_d")],
         [finger("MN_pstack", "pstack_d"), finger("MN_pstack", "pstack_d")],
         [finger("MN_bpc", "bpc_d")],
     ]
@@ -615,13 +615,25 @@ def floorplan(library):
         n("MN_inv1", 0.15, 0.13, ["vss", "en_i"], ["s"]),
         n("MN_inv2", 0.15, 0.13, ["vss", "enb_i"], ["en_i"]),
         None,
-        n("MN_det_sw", 0.3, 0.13, ["det_d", "bias_low"], ["en_i"]),
+        n("MN_det_sw", 0.3, 0.13, ["vss", "det_d"], ["en_i"]),
+        n("MN_det_hold", 0.3, 0.13, ["det_d", "bias_low"], ["boost_b"]),
+        n("MN_det_pass", 0.15, 0.13, ["det_ng", "vbn"], ["boost"]),
+        n("MN_det_gate_off", 0.15, 0.13, ["vss", "det_ng"], ["boost_b"]),
         n("MN_ready", 0.3, 0.13, ["vss", "ready"], ["bias_low"]),
         n("MN_ready_b", 0.3, 0.13, ["vss", "ready_b"], ["ready"]),
+        n("MN_dly_rst", 0.3, 0.13, ["vss", "dly"], ["ready_b"]),
+        n("MN_dinv1", 0.15, 8, ["vss", "dly1"], ["dly"]),
+        n("MN_dinv2", 0.3, 0.13, ["vss", "settled"], ["dly1"]),
+        n("MN_boost", 0.3, 0.13, ["vss", "boost"], ["settled"]),
+        # the timer's gate capacitor in two 2 um fingers, source and drain on vss
+        n("MN_cdly", 2, 8, ["vss", "vss", "vss"], ["dly"] * 2),
         None,
         n("MN_ibias_clamp", 0.5, 0.13, ["vss", "ibias"], ["enb_i"]),
         n("MN_refc", 0.4, 0.5, ["vbn_in", "ibias"], ["ibias"]),
         n("MN_vbn_clamp", 0.5, 0.13, ["vss", "vbn"], ["enb_i"]),
+        n("MN_refx_sw", 0.3, 0.13, ["refx_d", "vbn"], ["boost"]),
+        n("MN_boost_b", 0.3, 0.13, ["vss", "boost_b"], ["boost"]),
+        n("MN_boost_bb", 0.3, 0.13, ["vss", "boost_bb"], ["boost_b"]),
         n("MN_ref_cas", 0.4, 0.5, ["ref_m", "ref_d"], ["ibias"]),
         n("MN_bpc_sw", 0.3, 0.13, ["bpc_d", "vbpc"], ["en_i"]),
         n("MN_vbnc_clamp", 0.5, 0.13, ["vss", "vbnc"], ["enb_i"]),
@@ -631,12 +643,14 @@ def floorplan(library):
         None,
         n("MN_pstack_sw", 0.3, 0.13, ["pstack_d", "vabp"], ["ready"]),
         n("MN_vabn_clamp", 0.3, 0.13, ["vss", "vabn"], ["ready_b"]),
+        n("MN_abd_pd", 0.15, 0.13, ["vss", "abd"], ["enb_i"]),
+        n("MN_abd_sw", 1, 0.13, ["abd", "gn"], ["en_i"]),
         n("MN_ab_sw", 1, 0.13, ["gn", "nab"], ["ready"]),
         n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
         n("MN_d2", 1, 1, ["nstack", "vabn"], ["vabn"]),
         n("MN_ab", 1, 1, ["nab", "gp", "nab", "gp", "nab"], ["vabn"] * 4),
         None,
-        n("MN_fn2_hold", 0.3, 0.13, ["vss", "fn2"], ["ready_b"]),
+        n("MN_fn2_hold", 0.3, 0.5, ["vss", "fn2"], ["ready_b"]),
         n("MN_gn_clamp", 0.5, 0.13, ["vss", "gn"], ["ready_b"]),
         n("MN_out", 1.15, 0.13, ["vss", "out"], ["gn"]),
         n("MN_d1", 1.15, 0.13, ["vss", "nstack"], ["nstack"]),
@@ -654,11 +668,12 @@ def floorplan(library):
         finger("MN_ref_mir", "ref_m", "vbn_in"),
         finger("MN_ref_in", "vbn_in", "vbn_in"),
         None,
-        finger("MN_det", "det_d"),
-        finger("MN_det", "det_d"),
-        finger("MN_det", "det_d"),
-        finger("MN_det", "det_d"),
-    ], False, down=["vss"], gap=0.35))
+        # the detector's four sink fingers, their sources on det_d down into the gate channel
+        standing_nmos(library, "MN_det", 1, 10, ["det_d", "bias_low"], ["det_ng"]),
+        standing_nmos(library, "MN_det", 1, 10, ["det_d", "bias_low"], ["det_ng"]),
+        standing_nmos(library, "MN_det", 1, 10, ["det_d", "bias_low"], ["det_ng"]),
+        standing_nmos(library, "MN_det", 1, 10, ["det_d", "bias_low"], ["det_ng"]),
+    ], False, down=["vss", "det_d"], gap=0.35))
 
     # PMOS of the enable, bias, fold and output blocks
     rows.append(Row("pmos", [
@@ -672,14 +687,26 @@ def floorplan(library):
         p("MP_det_rst", 0.3, 0.13, ["vdd", "bias_low"], ["en_i"]),
         p("MP_ready", 0.3, 0.5, ["vdd", "ready"], ["bias_low"]),
         p("MP_ready_b", 0.3, 0.5, ["vdd", "ready_b"], ["ready"]),
+        p("MP_det_pass", 0.15, 0.13, ["det_g", "vbp"], ["boost_b"]),
+        p("MP_det_gate_off", 0.15, 0.13, ["vdd", "det_g"], ["boost_bb"]),
+        p("MP_dly", 0.5, 4, ["vdd", "dly"], ["vbp"]),
+        p("MP_dinv1", 0.15, 8, ["vdd", "dly1"], ["dly"]),
+        p("MP_dinv2", 0.3, 0.5, ["vdd", "settled"], ["dly1"]),
+        p("MP_boost", 0.3, 0.5, ["vdd", "boost"], ["settled"]),
+        p("MP_boost_b", 0.3, 0.5, ["vdd", "boost_b"], ["boost"]),
+        p("MP_boost_bb", 0.3, 0.5, ["vdd", "boost_bb"], ["boost_b"]),
+        p("MP_upx_off", 0.15, 0.13, ["vdd", "upx_g"], ["boost_bb"]),
+        p("MP_upx_pass", 0.15, 0.13, ["upx_g", "vbp"], ["boost_b"]),
         tap(),
+        # the NMOS reference's four units and the detector's three interleaved, so that the
+        # detector's threshold sees their ratio and not a gradient
         p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
-        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
-        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
-        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
-        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
-        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["vbp"]),
-        p("MP_up", 0.5, 2, ["vdd", "vbn"], ["vbp"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["det_g"]),
+        p("MP_upx", 0.5, 2, ["vdd", "refx_d"], ["upx_g"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["det_g"]),
+        p("MP_upx", 0.5, 2, ["vdd", "refx_d"], ["upx_g"]),
+        p("MP_det", 0.5, 2, ["vdd", "bias_low"], ["det_g"]),
+        p("MP_upx", 0.5, 2, ["vdd", "refx_d"], ["upx_g"]),
         tap(),
         p("MP_vbp_clamp", 0.5, 0.13, ["vdd", "vbp"], ["en_i"]),
         p("MP_ref_sw", 0.3, 0.5, ["ref_d", "vbp"], ["enb_i"]),
@@ -691,9 +718,10 @@ def floorplan(library):
         p("MP_cas2", 3.5, 0.5, ["fp2", "gp", "fp2"], ["vbpc"] * 2),
         tap(),
         p("MP_vabp_clamp", 0.3, 0.13, ["vdd", "vabp"], ["ready"]),
-        p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
+        p("MP_ab", 2, 0.5, ["gp", "abd", "gp"], ["vabp"] * 2),
         p("MP_d2", 2, 0.5, ["pstack", "vabp"], ["vabp"]),
-        p("MP_ab", 2, 0.5, ["gp", "gn", "gp"], ["vabp"] * 2),
+        p("MP_ab", 2, 0.5, ["gp", "abd", "gp"], ["vabp"] * 2),
+        p("MP_abd_sw", 1, 0.13, ["abd", "gn"], ["enb_i"]),
         tap(),
         p("MP_fp2_hold", 0.3, 0.13, ["vdd", "fp2"], ["ready"]),
         p("MP_gp_clamp", 0.5, 0.13, ["vdd", "gp"], ["ready"]),
@@ -889,7 +917,9 @@ def main(output=GDS, block=None):
     def free(x, low, high, width, net):
         for other_x, other_low, other_high, other_width, other in risers:
             space = spacing(net, other, 0.3, riser=True)
-            if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 0.5 and high > other_low - 0.5:
+            # each riser is drawn 0.5 um past its end tracks, so two risers in line need 1 um
+            # and the spacing between their ends
+            if abs(x - other_x) < (width + other_width) / 2 + space and low < other_high + 1.0 + space and high > other_low - 1.0 - space:
                 return False
             if {net, other} in FAR and crosses(net, x, other, other_x, other_low, other_high):
                 return False

@@ -1,5 +1,5 @@
 * BOMAC bias network
-.subckt bomac_bias ibias vbn vbnc vbp vbpc en_i enb_i vdd vss
+.subckt bomac_bias ibias vbn vbnc vbp vbpc en_i enb_i boost boost_b boost_bb vdd vss
 
 * reference, 100 nA into the ibias pin
 * ibias lands on one small 1/10 um diode, MN_ref_in, so vbp comes up before the sinks' gates.
@@ -15,12 +15,36 @@ XMP_ref_sw vbp enb_i ref_d vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMN_ref_cas ref_d ibias ref_m vss sg13_lv_nmos w=0.4u l=0.5u ng=1
 XMN_ref_mir ref_m vbn_in vss vss sg13_lv_nmos w=1u l=10u ng=1
 
-* NMOS reference, 400 nA
-* Four PMOS units into four fingers of a stage 1 sink, so the sinks carry 16 x 100 nA.
-* Four times the reference current charges the 2 pF of sink gates on vbn four times as
-* fast, and vbn sets when the gate clamps release.
-XMP_up vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=4
-XMN_ref vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=4
+* NMOS reference, 400 nA while the bias comes up, 100 nA once it is up
+* While boost is high, four PMOS units feed four fingers of a stage 1 sink, so the sinks
+* carry 16 x 100 nA and four times the reference current charges the 2 pF of sink gates
+* on vbn four times as fast; vbn sets when the gate clamps release. Once boost falls,
+* three units and three fingers leave, so vbn keeps a sink finger's current density and
+* the sinks their current; cutting MP_up's units alone dropped vbn 47 mV.
+XMP_up vbn vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XMN_ref vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
+* The three units and three fingers share one drain, refx_d, and the fingers are a diode
+* of their own there, a copy of vbn, which joins vbn through MN_refx_sw. Their currents
+* match, so that switch carries only their mismatch and opens with no step in vbn's
+* current. Then MP_upx_pass lets the units' gate go from vbp and MP_upx_off lifts it to
+* vdd, so the units stop with their source and drain where they were and nothing swings
+* across their gate capacitance into vbp, and the fingers' own diode empties refx_d
+* slowly. Switches in both drains that opened together (the units' drain then rose to
+* vdd) kicked vbp up 21 mV and vbn down 7 mV on the extracted core; a switch in the units'
+* source let the source fall 0.3 V and pulled vbp down 13 mV at tt through the units'
+* gate-source capacitance; and with the fingers' gates on vbn, refx_d falling to vss under
+* them pulled vbn down 6 mV, the charge of their 10 um channels (doc/failures.rst).
+XMP_upx refx_d upx_g vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3
+XMN_refx refx_d refx_d vss vss sg13_lv_nmos w=3u l=10u ng=3
+* NMOS, because vbn sits 0.19 to 0.3 V above vss and gives it 0.7 V of drive when on
+XMN_refx_sw vbn boost refx_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* minimum size: they move only the units' gate charge, and MP_upx_pass's own channel
+* charge is what it puts on vbp as it opens
+XMP_upx_pass upx_g boost_b vbp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMP_upx_off upx_g boost_bb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* boost, boost_b and boost_bb come one inverter apart from the ready detector's timer
+* (bomac_ready), so the three switches act in turn: MN_refx_sw opens, then MP_upx_pass,
+* and only then does MP_upx_off close
 
 * NMOS cascode bias
 * One long diode at about 60 times the cascodes' current density. The fold nodes then

@@ -1,10 +1,20 @@
 * BOMAC class-AB control
-.subckt bomac_classab gp gn vbp vbn ready ready_b vdd vss
+.subckt bomac_classab gp gn vbp vbn ready ready_b en_i enb_i vdd vss
 
 * floating pair, 0.53 uA (MP_ab) and 0.45 uA (MN_ab) at tt
 * each is a multiple of its stack's second diode at the same L, with the same
 * source and bulk potentials and the same finger; MP_ab is 4 x MP_d2
-XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XMP_ab abd vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
+* MP_ab's drain reaches gn through a transmission gate that opens as en_i falls, before
+* ready falls and the gp clamp pulls gp to vdd. Without it, MP_ab, with vabp still low on
+* its 0.5 pF, drove gn to 0.7 V for a few nanoseconds on entering power-down and MN_out
+* pulled the held output down 57 to 59 mV on the extracted core (doc/failures.rst).
+* NMOS and PMOS, because gn sits low at rest, where a PMOS switch has no drive, and rises
+* towards 0.8 V to sink, where an NMOS switch opened and cut the sink current.
+XMN_abd_sw abd en_i gn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP_abd_sw abd enb_i gn vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* abd held at vss in power-down, so no node floats between the open gate and MP_ab
+XMN_abd_pd abd enb_i vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * MN_ab at L = 1 um matches MN_d2 (8 x its W) and halves the loop's Vt mismatch.
 * Long NMOS leaks 7 nA/um at ff_1p32V_70C, so a switch opens it in power-down.
 * The switch sits on the gn side, where its gate has 0.6 V of drive even when gp

@@ -136,7 +136,8 @@ def test_missing_or_empty_log_fails(folder, text):
 FIRST_FILE = {"iq": "iq.txt", "pd": "pd.txt", "loop": "loop_v0", "iout": "iout_source.txt",
               "wake": "wake.txt", "en_level": "en_level.txt", "wake_held": "wake_held.txt",
               "offset": "offset.txt",
-              "follower": "follower.txt", "icmr": "icmr_dc.txt", "noise": "noise.txt"}
+              "follower": "follower.txt", "icmr": "icmr_dc.txt", "noise": "noise.txt",
+              "power_cycle": "power_cycle.txt"}
 
 
 def test_every_post_step_names_a_known_bench():

@@ -133,6 +133,13 @@ def test_compose_leaves_the_start_out_for_cells_without_inner_nodes():
     assert "ac dec 40 0.01 1g" in control
 
 
+def test_compose_leaves_the_power_down_start_out_for_cells_without_inner_nodes():
+    deck = model.compose("model_tran.sp", ["model.spice"], "header.spice", start=False)
+    assert ".nodeset" not in deck and "powerdown.spice" not in deck
+    flat = model.compose("model_tran.sp", ["cells.spice"], "header.spice", flat=True)
+    assert "v(xdut.xready_det_ng)=0" in flat
+
+
 def test_a_start_without_its_reset_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include $ROOT/spice/bomac.spice\n.include $ROOT/benches/start.spice\n"

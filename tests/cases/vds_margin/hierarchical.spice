@@ -20,7 +20,8 @@ XMP_mir2 fp2 d1 vdd vdd sg13_lv_pmos w=42u l=6u ng=6
 .ends bomac_stage1
 
 .subckt bomac_classab gp gn vdd vss
-XMP_ab gn vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XMP_ab abd vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XMN_abd_sw abd vdd gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMN_ab gp vabn nab vss sg13_lv_nmos w=8u l=1u ng=8
 XMN_ab_sw nab vdd gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCab_p vabp vdd cap_cmim w=18.2u l=18.2u

@@ -14,7 +14,9 @@ and the second pole moves up by about gm_c times the gate node's resistance. A
 wide-swing cascode bias network mirrors the 100 nA bench reference to every stage.
 On waking, the gate clamps of gp and gn let go only once a current comparator sees
 the sinks' bias near its final value (bomac_ready), and 0.5 pF on the floating
-pair's gates turns that pair on over about a microsecond.
+pair's gates turns that pair on over about a microsecond. About 3 us later a timer
+latches the release, stops the comparator and switches the NMOS reference from the
+400 nA that charged the sinks' gates down to 100 nA.
 
 ```
  ibias ──► bias ──vbp vbpc vbn vbnc──┬──────────────► classab (floating pair, translinear stacks)
@@ -28,85 +30,85 @@ pair's gates turns that pair on over about a microsecond.
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of the `signoff run signoff/bomac.toml` that `make check` ran on 2026-12-25
-(build/signoff/bomac). Worst is the worst value over the four corners (tt; ss at
-1.08 V, 0 C and 70 C; ff at 1.32 V, 70 C) and, where a row names them, the loads.
-The drawn core passes the kit's KLayout DRC deck with no error and matches its
-schematic in LVS, and its UGB and own layout-rule rows hold: the bomac_core run of
-the same `make check` ends SIGNOFF PASS. Its area is 27,787 um² (bomac.area_um2,
-178.6 um by 155.6 um). The bomac run ends SIGNOFF OPEN, because the held-output
-wake row, the fault that needs it and the signal-path margin row are open
-(signoff/pending).
+of `signoff run signoff/bomac.toml -j 8 --out build/dev/full3` of 2026-12-26, except
+the model row, from `signoff sim signoff/bomac.toml model -j 4 --out build/dev/model3`
+of the same day, after the model testbench's deck was corrected for the power-down
+start. Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and
+70 C; ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
+passes the kit's KLayout DRC deck with no error and matches its schematic in LVS,
+and its UGB and own layout-rule rows hold: `signoff run signoff/bomac_core.toml -j 8
+--out build/dev/core_full` ends SIGNOFF PASS. Its area is 32,286 um²
+(bomac.area_um2, 198.0 um by 163.1 um). The bomac configuration is open, because
+the held-output wake row, the short power-down row, the fault that needs the first
+and the signal-path margin row are missed (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 6.00 | uA | tt | extracted layout |
-| Active supply current, every one of 50 mismatch samples | at most 8 | 7.05 | uA | tt, sample 17 | extracted layout |
-| Active supply current, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 8 | 6.20 | uA | ss_1p08V_0C, sample 17 | extracted layout, `signoff sim` of 2026-12-26 |
-| Power-down supply current, output held anywhere between the rails | at most 50 | 15.5 | nA | ff_1p32V_70C | extracted layout |
-| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.6 | kHz | ss_1p08V_70C | extracted layout |
-| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.7 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 20.2 | dB | tt, 5 pF | extracted layout |
+| Active supply current, follower at 0.4 V, 20 pF | at most 8 | 5.40 | uA | tt | extracted layout |
+| Active supply current at tt (own row, the wake's currents switched down) | at most 5.5 | 5.40 | uA | tt | extracted layout |
+| Active supply current, every one of 50 mismatch samples | at most 8 | 6.33 | uA | tt, sample 28 | extracted layout |
+| Active supply current, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 8 | 5.57 | uA | ss_1p08V_0C, sample 28 | extracted layout |
+| Power-down supply current, output held anywhere between the rails | at most 50 | 18.9 | nA | ff_1p32V_70C | extracted layout |
+| Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.5 | kHz | ss_1p08V_70C | extracted layout |
+| Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.6 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.5 | dB | tt, 5 pF | extracted layout |
 | Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
-| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 257 | uA | ss_1p08V_70C | extracted layout |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.11 | us | ss_1p08V_70C | extracted layout |
-| Bias start-up from power-down | at most 20 | 5.85 | us | ss_1p08V_0C | extracted layout |
-| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.95 | mV | tt | extracted layout |
-| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.12 | mV | tt | extracted layout |
-| Follower error, the same at every corner | at most 5 | 1.83 | mV | ff_1p32V_70C | extracted layout |
-| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 1.37 | mV | ff_1p32V_70C | extracted layout |
+| Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 255 | uA | ss_1p08V_70C | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.43 | us | ss_1p08V_70C | extracted layout |
+| Bias start-up from power-down | at most 20 | 7.78 | us | ss_1p08V_70C | extracted layout |
+| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.79 | mV | tt | extracted layout |
+| Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.11 | mV | tt | extracted layout |
+| Follower error, the same at every corner | at most 5 | 1.73 | mV | ff_1p32V_70C | extracted layout |
+| Largest input error over 0 V to VDD - 0.65 V | at most 5 | 1.27 | mV | ff_1p32V_70C | extracted layout |
 | Unity-gain bandwidth at both ends of the input range | at least 150 | 228.0 | kHz | ss_1p08V_70C | extracted layout |
-| Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.9 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 20.2 | dB | tt, 5 pF | extracted layout |
-| Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.42 | uA | ff_1p32V_70C | extracted layout |
-| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 5.58 (3.56 at tt) | mV | ss_1p08V_0C, missed | extracted layout |
-| Least Vds - Vdsat over the signal path, follower at 0.4 V (own row) | at least 50 | 10.1 (31.6 at tt) | mV | ff_1p32V_70C, MP_mir2, missed | extracted layout |
+| Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.8 | deg | ff_1p32V_70C, 30 pF | extracted layout |
+| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.5 | dB | tt, 5 pF | extracted layout |
+| Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.34 | uA | ff_1p32V_70C | extracted layout |
+| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 9.46 (8.87 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
+| Short power-downs of 0.2, 1 and 5 us, largest deviation of a held output (own row) | at most 4 | 10.95 (10.45 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
+| Least Vds - Vdsat over the signal path, follower at 0.4 V (own row) | at least 50 | 9.9 (31.5 at tt) | mV | ff_1p32V_70C, MP_mir2, missed | extracted layout |
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 77.9 (82.0 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 259 (229 at tt) | nV/rtHz | ss_1p08V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | 0.54 | % | ff_1p32V_70C | model against extracted layout |
-| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 15.2 | um | | drawn layout (bomac_core run) |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.55 | % | ff_1p32V_70C | model against extracted layout |
+| Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 15.7 | um | | drawn layout (bomac_core run) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run) |
 
-The same run's wake testbench gives the bias start-up as 4.9, 5.8, 5.7 and 4.2 us
-and the wake-up as 7.0, 7.9, 8.1 and 6.4 us at tt, ss_1p08V_0C, ss_1p08V_70C and
-ff_1p32V_70C, against the 6 us budget of the bias start-up. Its en_level testbench
-gives VIH of 0.79, 0.75, 0.73 and 0.82 V and VIL of 0.38, 0.30, 0.33 and 0.46 V at
-the same corners, a hysteresis of 364 to 447 mV. On entering power-down the held
-output falls 25.3, 28.6, 29.1 and 7.2 mV (wake_held's entry_step_mv, `signoff sim
-signoff/bomac.toml wake_held` of 2026-12-26), because the floating pair drives gn
-high while the gp clamp closes; it then sits at 0.37 to 0.39 V, and on waking after
-1 ms it comes back within 1% of 0.4 V in 3.2 to 4.3 us, with an excursion of 3.6,
-5.6, 3.7 and 0 mV. Both are open items: doc/failures.rst gives the cure of the entry
-kick that waits on the operating point at ss_1p08V_0C, and the wake's own 5 to 6 mV
-dip once the entry is cured. The vds_margin
-testbench finds the top mirror (MP_mir2) closest to its Vdsat at every corner: 32,
-43, 49 and 10 mV. Before the NMOS cascodes were biased to track the sinks' Vdsat,
-the previous `make check` gave 71.5 dB of DC gain and 2.94 mV of follower error at
-ff_1p32V_70C, with a sink in triode there, and a held-output excursion of up to
-20.5 mV.
+The same run's wake testbench gives the bias start-up as 7.3, 6.9, 7.8 and 7.7 us
+and the wake-up as 7.3, 8.3, 8.4 and 6.6 us at tt, ss_1p08V_0C, ss_1p08V_70C and
+ff_1p32V_70C. The bias start-up misses its 6 us budget: three microseconds after the
+release, the NMOS reference switches from 400 nA down to 100 nA, and vbn settles within
+1 mV only microseconds later (5.2 to 6.2 us with that switch-over held off in copies
+of the same netlist). Its en_level testbench gives VIH of 0.79, 0.75, 0.73 and 0.82 V
+and VIL of 0.38, 0.30, 0.33 and 0.46 V. On entering power-down the held output now
+moves by a spike of 5 to 11 mV that returns within about 0.1 us, and rests -1.6,
++0.7, -1.0 and -3.6 mV off (wake_held's entry_step_mv; 25 to 29 mV low before); on
+waking after 1 ms it comes back within 1% of 0.4 V in 3.8 to 5.2 us, with the
+excursions of the table, which the release's dip sets (doc/failures.rst, The wake's
+current and short power-downs). The power_cycle testbench gives the same deviation
+for off times of 0.2, 1 and 5 us. The vds_margin testbench finds the top mirror
+(MP_mir2) closest to its Vdsat at every corner: 31.5, 43.2, 49.5 and 9.9 mV.
 
-The row idd_active_mismatch_cold and the loop under mismatch at ss_1p08V_0C come
+The rows idd_active_mismatch_cold and the loop under mismatch at ss_1p08V_0C come
 from this repository's benches with the bench start (benches/start.spice), which
-settles each sample from power-down and starts the operating point from there,
-because from the solver's default start a quarter of the samples there fell back to
-a transient operating point (design review, case 25). `signoff sim signoff/bomac.toml
-iq --corner ss_1p08V_0C --samples 50 -j 4 --out build/dev/iq_ns50` of 2026-12-26
-gives every sample a value, 4.97 to 6.20 uA, and `signoff sim signoff/bomac.toml loop
---corner ss_1p08V_0C --samples 20 --at cload=30p -j 4 --out build/dev/loop_ns20` gives
-every sample its margins: at least 79.1 deg and 21.3 dB, and 82.1 deg and 33.7 dB
-with 20 kOhm.
+settles each sample from rest and starts the operating point from there, because
+from the solver's default start a quarter of the samples there fell back to a
+transient operating point (design review, case 25). In the run above every one of
+the 50 samples gives a value, 4.28 to 5.57 uA, and `signoff sim signoff/bomac.toml
+loop --corner ss_1p08V_0C --samples 20 --at cload=30p -j 8 --out
+build/dev/loop_cold20b` of 2026-12-26 gives every sample its margins: at least 78.7
+deg and 19.5 dB, and 81.8 deg and 29.7 dB with 20 kOhm.
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
-at 5 pF stays between 19.6 and 20.9 dB and the phase margin between 81.4 and
+at 5 pF stayed between 19.6 and 20.9 dB and the phase margin between 81.4 and
 82.4 deg (`signoff sim signoff/bomac.toml loop --corner tt --samples 20 --at
-cload=5e-12 -j 2 --out build/lead/loopmc5b`).
+cload=5e-12 -j 2 --out build/lead/loopmc5b`, of the core before the power
+transitions work; not rerun since).
 
 Of the planted faults of the bomac configuration, tail is caught by ugb and
-compensation by phase_margin. wake_sequence needs the held-output wake row to pass
-without it, which it now does at three corners of four, so it stands open with
-that row. The two stretch rows are printed as
-missed and gate nothing. They and the project's other open items are listed in
-signoff/pending with their reasons.
+compensation by phase_margin in the run above. wake_sequence needs the held-output
+wake row to pass without it, which it does at one corner of four, so it stands open
+with that row. The two stretch rows are printed as missed and gate nothing. They and
+the project's other open items are listed in signoff/pending with their reasons.
 
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every
 figure as min, typ and max over the four corners with the crossings kept apart,

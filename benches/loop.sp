@@ -41,7 +41,7 @@ foreach state 0 1 2
   alterparam settle = 1
   reset
   save v(xdut.en_i) v(xdut.enb_i) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.gp) v(xdut.gn) v(xdut.fp2) v(xdut.fn2) v(xdut.ready) v(xdut.ready_b) v(xdut.xenable.y) v(xdut.xenable.s) v(xdut.xenable.x) v(xdut.xbias.vbn_in) v(xdut.xbias.ref_d) v(xdut.xbias.ref_m) v(xdut.xbias.bpc_d) v(xdut.xstage1.d1) v(xdut.xstage1.fn1) v(xdut.xstage1.fp1) v(xdut.xstage1.tail) v(xdut.xready.bias_low) v(xdut.xready.det_d) v(xdut.xclassab.vabp) v(xdut.xclassab.vabn) v(xdut.xclassab.nab) v(xdut.xclassab.pstack) v(xdut.xclassab.pstack_d) v(xdut.xclassab.nstack) v(out) v(xdut.xbias.upx_g) v(xdut.xbias.refx_d) v(xdut.boost_b) v(xdut.boost_bb) v(xdut.xclassab.abd) v(xdut.xready.det_g) v(xdut.xready.det_ng) v(xdut.xready.dly) v(xdut.xready.dly1) v(xdut.xready.settled) v(xdut.boost)
-  tran 10n 30u uic
+  tran 20n 30u uic
   let k = length(time) - 1
   let ns = v(xdut.en_i)[k]
   alterparam ns_en_i = $&ns

@@ -9,7 +9,7 @@
 * operating point converges to from a close start, so the circuit is not bistable there.
 *
 * So a deck that needs the enabled operating point first wakes the same circuit, sample and corner
-* from power-down (settle = 1 holds en low for the first microsecond), lets it settle for 30 us,
+* from rest with en low (settle = 1 holds en low for the first microsecond), lets it settle for 30 us,
 * about four times its wake-up, copies the node voltages at the end into the parameters below
 * (alterparam), and resets with settle = 0. The operating point then starts from those nodesets and,
 * once they are released, converges by itself as a DC solution, with the solver options as they are.
@@ -19,10 +19,12 @@
 * from nodesets of 0 (build/dev/p2k), and at ss_1p08V_0C without mismatch in the loop deck even
 * from nodesets at the power-down levels (build/dev/c_loop). Before them, a start from rest with
 * 100 ns steps stopped on too small a time step at ibias in 2 of 20 loop samples.
-* The settling transient steps at most 10 ns: with 100 ns steps it stopped on too small a time step
-* at ibias, as the bias-ready comparator's output left its rail, in 4 to 7 of 50 samples at tt with
-* the switched NMOS reference, and with 200 ns steps in 4 of 50 before it (build/dev/p2_iq_tt,
-* build/dev/base_iq_200n); 10 and 20 ns steps left none (build/dev/p2_iq_10n, p2_iq_20n).
+* The settling transient steps at most 20 ns: from the power-down operating point with 100 ns
+* steps it stopped on too small a time step at ibias, as the bias-ready comparator's output left
+* its rail, in 4 to 7 of 50 samples at tt with the switched NMOS reference, and with 200 ns steps
+* in 4 of 50 before it (build/dev/p2_iq_tt, build/dev/base_iq_200n); 10 and 20 ns steps left none
+* (build/dev/p2_iq_10n, p2_iq_20n), and from rest with 20 ns steps none of 100 samples at tt and
+* ss_1p08V_0C failed on the extracted core (build/dev/i20).
 * In the loop deck the settling transient includes the 10 mV input step at 1 us, so out's nodeset
 * sits 10 mV above the operating point; every sample still converged (build/dev/loop_ns20).
 *

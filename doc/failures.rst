@@ -736,8 +736,9 @@ enabled operating point. Nodesets at the power-down levels (the rails for the no
 that the enable's switches set, 0 for the rest) left none of the 50 failing
 (build/dev/p2m), but a later circuit's loop deck at ss_1p08V_0C without mismatch
 failed there again (build/dev/c_loop). Fixes, in the benches: the settling transient
-of iq and loop starts from rest (``tran ... uic``) with 10 ns steps, which every run
-since has passed (build/dev/c_loop_uic, d_iq_ss0, d_iq_tt, full3, loop_cold20b); and
+of iq and loop starts from rest (``tran ... uic``), which every run since has passed
+with 10 ns steps (build/dev/c_loop_uic, d_iq_ss0, d_iq_tt, full3, loop_cold20b) and
+with the 20 ns steps it now takes (build/dev/i20, 100 samples of iq); and
 the decks that start with en low (wake, pd, en_level, model_tran) include
 benches/powerdown.spice, nodesets at the power-down levels, after the wake, pd and
 en_level decks at ss_1p08V_0C fell back to a transient operating point on the

@@ -1,7 +1,7 @@
 BOMAC en_level: supply current with en held at levels from 0 V to VDD and back, follower at 0.4 V with 20 pF
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
-.include $ROOT/benches/powerdown.spice
+.include $ROOT/benches/start.spice
 
 Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}

@@ -1,7 +1,7 @@
 BOMAC model_tran: wake-up, supply current and large steps of the follower with 20 pF
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
-.include $ROOT/benches/powerdown.spice
+.include $ROOT/benches/start.spice
 
 Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}

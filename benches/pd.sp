@@ -1,7 +1,7 @@
 BOMAC pd: power-down supply current with the output forced across the supply
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
-.include $ROOT/benches/powerdown.spice
+.include $ROOT/benches/start.spice
 .csparam vdd_sweep={vdd}
 
 Vdd vdd 0 {vdd}

@@ -1,4 +1,15 @@
-* BOMAC bench start: nodesets of every node of the bomac instance, from a settled transient
+* BOMAC bench start: nodesets of every node of the bomac instance, at the power-down levels or
+* from a settled transient
+*
+* Every deck whose operating point starts with en low (wake, pd, en_level, model_tran) includes
+* this and keeps the parameters' defaults below: the rails for the nodes that the enable, the
+* clamps and the timer switch in power-down, and 0 for the nodes that only leakage defines. From
+* the solver's default start, the power-down operating point at ss_1p08V_0C fell back to a
+* transient operating point in the wake, pd and en_level decks once the switched NMOS reference,
+* the bias-ready detector's latch and its timer were added (build/dev/g_ext, build/dev/h_ext);
+* with these nodesets the wake deck's converged (doc/failures.rst), and so do all four since
+* (build/dev/full3). The decks that need the enabled operating point (iq, loop) overwrite them
+* with a settled transient's voltages, as follows.
 *
 * At ss_1p08V_0C under mismatch the solver loses the enabled operating point from its default start:
 * dynamic and true gmin stepping and source stepping each stall at one point that they cannot pass,
@@ -35,14 +46,14 @@
 * the detector's and the floating pair's switches) are copied with the rest. The copying lines sit in each deck's control section,
 * because the names are the schematic's and signoff turns them into the extracted core's there.
 .param settle=0
-.param ns_en_i=0 ns_enb_i=0 ns_vbn=0 ns_vbnc=0 ns_vbp=0 ns_vbpc=0
-+ ns_gp=0 ns_gn=0 ns_fp2=0 ns_fn2=0 ns_ready=0 ns_ready_b=0
-+ ns_y=0 ns_s=0 ns_x=0 ns_vbn_in=0 ns_ref_d=0 ns_ref_m=0
-+ ns_bpc_d=0 ns_d1=0 ns_fn1=0 ns_fp1=0 ns_tail=0 ns_bias_low=0
-+ ns_det_d=0 ns_vabp=0 ns_vabn=0 ns_nab=0 ns_pstack=0 ns_pstack_d=0
-+ ns_nstack=0 ns_out=0 ns_upx_g=0 ns_refx_d=0 ns_det_g=0 ns_boost_b=0 ns_abd=0
-+ ns_boost_bb=0 ns_det_ng=0
-+ ns_dly=0 ns_dly1=0 ns_settled=0 ns_boost=0
+.param ns_en_i=0 ns_enb_i={vdd} ns_vbn=0 ns_vbnc=0 ns_vbp={vdd} ns_vbpc={vdd}
++ ns_gp={vdd} ns_gn=0 ns_fp2={vdd} ns_fn2=0 ns_ready=0 ns_ready_b={vdd}
++ ns_y={vdd} ns_s={vdd} ns_x={vdd} ns_vbn_in=0 ns_ref_d=0 ns_ref_m=0
++ ns_bpc_d=0 ns_d1={vdd} ns_fn1=0 ns_fp1={vdd} ns_tail=0 ns_bias_low={vdd}
++ ns_det_d=0 ns_vabp={vdd} ns_vabn=0 ns_nab=0 ns_pstack={vdd} ns_pstack_d=0
++ ns_nstack=0 ns_out=0 ns_upx_g={vdd} ns_refx_d=0 ns_det_g={vdd} ns_boost_b=0 ns_abd=0
++ ns_boost_bb={vdd} ns_det_ng=0
++ ns_dly=0 ns_dly1={vdd} ns_settled=0 ns_boost={vdd}
 .nodeset v(xdut.en_i)={ns_en_i} v(xdut.enb_i)={ns_enb_i} v(xdut.vbn)={ns_vbn} v(xdut.vbnc)={ns_vbnc}
 + v(xdut.vbp)={ns_vbp} v(xdut.vbpc)={ns_vbpc} v(xdut.gp)={ns_gp} v(xdut.gn)={ns_gn}
 + v(xdut.fp2)={ns_fp2} v(xdut.fn2)={ns_fn2} v(xdut.ready)={ns_ready} v(xdut.ready_b)={ns_ready_b}

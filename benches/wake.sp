@@ -1,7 +1,7 @@
 BOMAC wake: follower waking from power-down with 20 pF, output from 0 V
 .include $ROOT/spice/bomac.spice
 .include $ROOT/benches/parts.spice
-.include $ROOT/benches/powerdown.spice
+.include $ROOT/benches/start.spice
 
 Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}

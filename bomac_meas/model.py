@@ -20,7 +20,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL_LINE = ".include $ROOT/spice/bomac.spice"
 BENCH_INCLUDE = ".include $ROOT/benches/"
 START_INCLUDE = BENCH_INCLUDE + "start.spice"
-POWERDOWN_INCLUDE = BENCH_INCLUDE + "powerdown.spice"
 WRAPPER = ROOT / "model" / "bomac.spice"
 CARD = "bomac_model.spice"
 LOAD = 20e-12
@@ -38,9 +37,8 @@ def compose(deck, cells, header, flat=False, start=True):
     of the schematic include. A bare name is a deck in benches/. With flat, probes of
     nets inside blocks take the names that extraction gives them. The benches' own
     includes are written into the deck, so their probes are renamed too. Without
-    start, the bench starts (benches/start.spice and benches/powerdown.spice) and the
-    lines of the control section that settle the circuit for them are left out, for
-    cells that have no inner nodes."""
+    start, the bench start (benches/start.spice) and the lines of the control section
+    that settle the circuit for it are left out, for cells that have no inner nodes."""
     deck = ROOT / "benches" / deck if isinstance(deck, str) else Path(deck)
     lines = deck.read_text().splitlines()
     if CELL_LINE not in lines:
@@ -67,10 +65,8 @@ def compose(deck, cells, header, flat=False, start=True):
 
 
 def without_start(deck, lines):
-    """The deck's lines without the bench starts: the power-down start's include goes, the
-    start's include becomes settle = 0, and each settling block, from its '* start:'
-    comment to the reset after settle = 0, goes."""
-    lines = [line for line in lines if line != POWERDOWN_INCLUDE]
+    """The deck's lines without the bench start: its include becomes settle = 0, and
+    each settling block, from its '* start:' comment to the reset after settle = 0, goes."""
     if START_INCLUDE not in lines:
         return lines
     kept, skipping, back = [], False, False

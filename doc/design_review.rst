@@ -391,8 +391,8 @@ attempts behind each fix.
        and corner for 30 us from rest with en low for its first microsecond, and
        start the operating point from nodesets of every node
        (benches/start.spice); it then converges by itself as a DC solution. The
-       decks that start with en low take nodesets at the power-down levels
-       (benches/powerdown.spice), since the switch-over and latch below made the
+       decks that start with en low take the same file's nodesets at their
+       defaults, the power-down levels, since the switch-over and latch below made the
        power-down operating point at ss_1p08V_0C fall back as well.
      - Row idd_active_mismatch_cold (iq, 50 samples at ss_1p08V_0C): every sample
        gives a value, 4.28 to 5.57 uA. ``signoff sim signoff/bomac.toml loop

@@ -740,7 +740,8 @@ of iq and loop starts from rest (``tran ... uic``), which every run since has pa
 with 10 ns steps (build/dev/c_loop_uic, d_iq_ss0, d_iq_tt, full3, loop_cold20b) and
 with the 20 ns steps it now takes (build/dev/i20, 100 samples of iq); and
 the decks that start with en low (wake, pd, en_level, model_tran) include
-benches/powerdown.spice, nodesets at the power-down levels, after the wake, pd and
+benches/start.spice too and keep its nodesets at their defaults, the power-down
+levels, after the wake, pd and
 en_level decks at ss_1p08V_0C fell back to a transient operating point on the
 extracted core (build/dev/g_ext, h_ext) and converged with them.
 

@@ -36,7 +36,9 @@ XMN_ref vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1
 * them pulled vbn down 6 mV, the charge of their 10 um channels (doc/failures.rst).
 XMP_upx refx_d upx_g vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3
 XMN_refx refx_d refx_d vss vss sg13_lv_nmos w=3u l=10u ng=3
-* NMOS, because vbn sits 0.19 to 0.3 V above vss and gives it 0.7 V of drive when on
+* NMOS, because vbn sits 0.19 to 0.3 V above vss and gives it 0.7 V of drive when on;
+* minimum size, since it carries only the copy's mismatch once the bias is up, and the
+* 300 nA of the units only while vbn comes up
 XMN_refx_sw vbn boost refx_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * minimum size: they move only the units' gate charge, and MP_upx_pass's own channel
 * charge is what it puts on vbp as it opens

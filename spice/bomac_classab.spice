@@ -10,10 +10,14 @@ XMP_ab abd vabp gp vdd sg13_lv_pmos w=8u l=0.5u ng=4
 * its 0.5 pF, drove gn to 0.7 V for a few nanoseconds on entering power-down and MN_out
 * pulled the held output down 57 to 59 mV on the extracted core (doc/failures.rst).
 * NMOS and PMOS, because gn sits low at rest, where a PMOS switch has no drive, and rises
-* towards 0.8 V to sink, where an NMOS switch opened and cut the sink current.
+* towards 0.8 V to sink, where an NMOS switch opened and cut the sink current. 1 um each,
+* as MN_ab_sw: at the pair's rest current the gate drops 1.1 mV at tt and 14 mV at
+* ss_1p08V_0C, where gn sits at 0.47 V, against MP_ab's 0.59 V of margin over its Vdsat
+* (follower at 0.4 V, extracted core, vds_margin's operating point of build/dev/full3).
 XMN_abd_sw abd en_i gn vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_abd_sw abd enb_i gn vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* abd held at vss in power-down, so no node floats between the open gate and MP_ab
+* abd held at vss in power-down, so no node floats between the open gate and MP_ab;
+* minimum size, since it holds a node that carries no current when disabled
 XMN_abd_pd abd enb_i vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * MN_ab at L = 1 um matches MN_d2 (8 x its W) and halves the loop's Vt mismatch.
 * Long NMOS leaks 7 nA/um at ff_1p32V_70C, so a switch opens it in power-down.

@@ -27,9 +27,10 @@ XMN_gn_clamp gn ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * fp2 sits 0.14 to 0.18 V below vdd and fn2 0.16 to 0.21 V above vss when biased. Held there while
 * disabled, they move by about as much in opposite directions on release, so their
 * kicks through Cc_p and Cc_n mostly cancel at out. On entering power-down out floats, so
-* they cancel only if both nodes also move at the same pace: MN_fn2_hold at L = 0.5 um has
-* about the on-resistance of MP_fp2_hold at 0.13 um. At 0.13 um it emptied fn2 in 50 ns while
-* fp2 took 200 ns, and the held output dipped 9 to 16 mV before fp2 caught up (power_cycle).
+* they cancel only if both nodes also move at the same pace. At L = 0.13 um MN_fn2_hold
+* emptied fn2 in 50 ns while MP_fp2_hold took 200 ns to fill fp2, and the held output
+* dipped 9 to 16 mV before fp2 caught up; at L = 0.5 um that dip went (power_cycle on the
+* schematic, doc/failures.rst).
 XMP_fp2_hold fp2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_fn2_hold fn2 ready_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 .ends bomac_output

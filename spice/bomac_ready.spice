@@ -54,11 +54,15 @@ XMN_det_hold bias_low boost_b det_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 50 mismatch samples. The first inverter's 0.15/8 um channels starve it while dly ramps
 * through its threshold for a microsecond: at 0.3/1 um it drew 3 uA more there, and the
 * supply current on a slow en ramp rose to 10.3 uA at ff_1p32V_70C (en_level).
+* MP_dly is 0.5/4 um, half of a 0.5/2 um unit's current from vbp, about 50 nA;
+* MN_dly_rst is of minimum size, since it only empties MN_cdly
 XMP_dly dly vbp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 XMN_dly_rst dly ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN_cdly vss dly vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMP_dinv1 dly1 dly vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1
 XMN_dinv1 dly1 dly vss vss sg13_lv_nmos w=0.15u l=8u ng=1
+* The inverters after it are logic: NMOS of minimum size, PMOS at L = 0.5 um for the
+* leakage that the outputs below give as their reason
 XMP_dinv2 settled dly1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMN_dinv2 settled dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_boost boost settled vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1

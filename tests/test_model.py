@@ -133,11 +133,11 @@ def test_compose_leaves_the_start_out_for_cells_without_inner_nodes():
     assert "ac dec 40 0.01 1g" in control
 
 
-def test_compose_leaves_the_power_down_start_out_for_cells_without_inner_nodes():
+def test_compose_leaves_the_start_out_of_a_powered_down_deck_for_cells_without_inner_nodes():
     deck = model.compose("model_tran.sp", ["model.spice"], "header.spice", start=False)
-    assert ".nodeset" not in deck and "powerdown.spice" not in deck
+    assert ".nodeset" not in deck and "ns_" not in deck
     flat = model.compose("model_tran.sp", ["cells.spice"], "header.spice", flat=True)
-    assert "v(xdut.xready_det_ng)=0" in flat
+    assert "v(xdut.xready_det_ng)={ns_det_ng}" in flat and "ns_det_ng=0" in flat
 
 
 def test_a_start_without_its_reset_fails(tmp_path):

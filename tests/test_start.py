@@ -1,4 +1,5 @@
-"""The bench start (benches/start.spice): every deck that includes it copies every nodeset."""
+"""The bench start (benches/start.spice): power-down levels by default, and every deck that
+settles a transient for it copies every nodeset."""
 
 import re
 from pathlib import Path
@@ -15,21 +16,17 @@ def joined(text):
 
 
 NODESETS = dict(re.findall(r"v\(([\w.]+)\)=\{(ns_\w+)\}", joined(START)))
-POWERDOWN_START = (ROOT / "benches" / "powerdown.spice").read_text()
-POWERDOWN = dict(re.findall(r"v\(([\w.]+)\)=(\{vdd\}|0)(?=\s|$)", joined(POWERDOWN_START)))
+DEFAULTS = dict(re.findall(r"\b(ns_\w+)=(\{vdd\}|0)(?=\s|$)", joined(START)))
+POWERDOWN = {node: DEFAULTS[param] for node, param in NODESETS.items()}
 USERS = sorted(p.name for p in (ROOT / "benches").glob("*.sp") if "benches/start.spice" in p.read_text())
+SETTLERS = sorted(p.name for p in (ROOT / "benches").glob("*.sp") if "alterparam settle = 1" in p.read_text())
 
 
 def test_start_covers_the_bomac_instance():
     # 15 nets of the top cell, 27 inside its blocks, and the output
     assert len(NODESETS) == 43
     assert len(set(NODESETS.values())) == 43
-    params = set(re.findall(r"\b(ns_\w+)=0", joined(START)))
-    assert params == set(NODESETS.values())
-
-
-def test_power_down_start_covers_the_same_nodes():
-    assert set(POWERDOWN) == set(NODESETS)
+    assert set(DEFAULTS) == set(NODESETS.values())
 
 
 def test_power_down_levels_are_the_switched_rails():
@@ -39,16 +36,12 @@ def test_power_down_levels_are_the_switched_rails():
     assert not high & {"xdut.en_i", "xdut.vbn", "xdut.vbnc", "xdut.gn", "xdut.fn2", "xdut.ready", "out"}
 
 
-@pytest.mark.parametrize("deck", ["wake.sp", "en_level.sp", "pd.sp", "model_tran.sp"])
-def test_decks_that_start_powered_down_use_the_power_down_start(deck):
-    assert "benches/powerdown.spice" in (ROOT / "benches" / deck).read_text()
+def test_decks_that_start_powered_down_use_the_start_and_iq_and_loop_settle_for_it():
+    assert USERS == ["en_level.sp", "iq.sp", "loop.sp", "model_tran.sp", "pd.sp", "wake.sp"]
+    assert SETTLERS == ["iq.sp", "loop.sp"]
 
 
-def test_iq_and_loop_use_the_start():
-    assert USERS == ["iq.sp", "loop.sp"]
-
-
-@pytest.mark.parametrize("deck", USERS)
+@pytest.mark.parametrize("deck", SETTLERS)
 def test_deck_copies_every_node_after_a_settling_transient(deck):
     text = (ROOT / "benches" / deck).read_text()
     control = text[text.index(".control"):]
@@ -63,7 +56,7 @@ def test_deck_copies_every_node_after_a_settling_transient(deck):
     assert control[back:].lstrip().split("\n", 2)[1].strip() == "reset"
 
 
-@pytest.mark.parametrize("deck", USERS)
+@pytest.mark.parametrize("deck", SETTLERS)
 def test_settle_holds_en_low_first(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert "Ven en_source 0 pwl(0 {vdd * (1 - settle)} 1u {vdd * (1 - settle)} 1.01u {vdd})" in text

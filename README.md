@@ -99,10 +99,10 @@ build/dev/loop_cold20b` of 2026-12-26 gives every sample its margins: at least 7
 deg and 19.5 dB, and 81.8 deg and 29.7 dB with 20 kOhm.
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
-at 5 pF stayed between 19.6 and 20.9 dB and the phase margin between 81.4 and
+at 5 pF stays between 18.4 and 20.7 dB and the phase margin between 81.3 and
 82.4 deg (`signoff sim signoff/bomac.toml loop --corner tt --samples 20 --at
-cload=5e-12 -j 2 --out build/lead/loopmc5b`, of the core before the power
-transitions work; not rerun since).
+cload=5e-12 -j 6 --out build/dev/loopmc5c` of 2026-12-26; 19.6 to 20.9 dB and 81.4 to
+82.4 deg before the power-transition work, build/lead/loopmc5b).
 
 Of the planted faults of the bomac configuration, tail is caught by ugb and
 compensation by phase_margin in the run above. wake_sequence needs the held-output

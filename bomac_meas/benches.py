@@ -189,6 +189,17 @@ def wake(folder):
     return figures
 
 
+def power_up(folder):
+    """Time from the supply's midpoint until out is within 1% of 0.4 V for good."""
+    data = read_wrdata(Path(folder) / "power_up.txt", ["v(out)", "v(vdd)"])
+    t, supply = data["time"], data["v(vdd)"]
+    vdd = corner_vdd()
+    if abs(supply[-1] - vdd) > 1e-3 * vdd:
+        raise MeasureError(f"the supply ends at {supply[-1]:.4f} V, not at {vdd:g} V")
+    edge = crossing_time(t, supply, vdd / 2, "rising", t[0])
+    return {"wake_us": settling_time(t, data["v(out)"], 0.4, WAKE_BAND, edge) * 1e6}
+
+
 def ramp_threshold(t, en, en_i, level, direction, window):
     """en where en_i crosses level, which it must do exactly once inside the window."""
     start, stop = window
@@ -349,4 +360,4 @@ def power_cycle(folder):
 
 BENCHES = {"iq": iq, "pd": pd, "loop": loop, "iout": iout, "wake": wake, "en_level": en_level,
            "wake_held": wake_held, "offset": offset, "follower": follower, "icmr": icmr,
-           "noise": noise, "power_cycle": power_cycle}
+           "noise": noise, "power_cycle": power_cycle, "power_up": power_up}

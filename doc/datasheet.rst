@@ -16,9 +16,9 @@ current of that pair. The two Miller capacitors (5 pF each) return from the
 output to the sources of the output branch's cascodes, so there is no
 feedforward zero. A wide-swing cascode bias network mirrors the 100 nA
 reference at ibias to every stage; it charges the sinks' gates at 400 nA on
-waking and drops to 100 nA about 3 us after the clamps let go. The macro is 198.0
-um by 163.1 um, and its area in LVS is 32,286 um² (``signoff run
-signoff/bomac_core.toml -j 8 --out build/dev/core_full`` on 2026-12-26, which ends
+waking and drops to 100 nA about 3 us after the clamps let go. The macro is 198.6
+um by 163.1 um, and its area in LVS is 32,387 um² (``signoff run
+signoff/bomac_core.toml -j 3 --out build/dev/core1`` on 2026-12-26, which ends
 SIGNOFF PASS).
 
 Typical use

@@ -781,3 +781,53 @@ that returns within 0.1 us; the largest deviation is now the release's dip, the 
 recorded under Entering power-down, and the wake dip again, in which gn reaches its
 level before gp and MN_out conducts first. power_cycle_excursion stays in
 signoff/pending with these figures.
+
+Waking under mismatch at ss_1p08V_0C
+------------------------------------
+
+**The bias-ready comparator oscillated instead of releasing.** The wake testbench
+over 50 fixed-seed mismatch samples at ss_1p08V_0C on the extracted core (row
+wake_up_mismatch_cold, ``signoff sim signoff/bomac.toml wake --corner ss_1p08V_0C
+--samples 50 -j 8 --out build/dev/wmc_base``) never woke samples 1, 2 and 47: out
+was still at 0.2 mV 40 us after the edge. In sample 1, bias_low sat at the ready
+inverter's threshold and ready swung between 0.4 and 0.6 V at about 8 MHz, so the
+gate clamps stayed half on and the timer never ran. MP_det's gate swung between
+0.54 and 0.64 V while vbp stayed within a few millivolts of 0.61 V. The power_up
+testbench (supply and reference ramped up in 1 us, en tied to vdd) hung the same
+way in samples 1 and 2 of 20 (``signoff sim signoff/bomac.toml power_up --corner
+ss_1p08V_0C --samples 20 -j 8 --out build/dev/pu_base``).
+
+The cause was MP_det_pass, a 0.15/0.13 um PMOS that holds MP_det's gate at vbp
+until the release. Its only gate drive is vbp itself, 0.61 V at ss_1p08V_0C, and
+with its bulk on vdd the model gives it a threshold of 0.62 V there (one-off
+operating points of the device alone, with 16 mV of threshold sigma from its
+area). It barely conducted, so MP_det's gate followed bias_low through the gate-drain
+capacitance and the comparator never decided. MP_upx_pass, which passes vbp to the
+NMOS reference's switched units, was the same device. The wake rows ran without
+mismatch, and the mismatch rows at this corner take the enabled operating point,
+which a hanging sample still has, so no row had shown it.
+
+The fix makes both pass devices 0.5/0.5 um. This kit's PMOS threshold falls with
+length: with the bulk on vdd at ss_1p08V_0C it is 0.62 V at 0.15/0.13 um, 0.53 V at
+0.15/0.5 um and 0.50 V at 0.5/0.5 um. Over tt, ss, ff, sf and fs at 1.08 and
+1.32 V and 0, 27 and 70 C, vbp now clears the threshold by 0.11 V at least (at
+ss, 1.08 V, 0 C), against 15 mV short before, and the threshold sigma is 4.4 mV.
+The device's resistance at that point is about 100 kOhm. Off, it leaks 0.10 nA
+into vbp at ff, 1.32 V, 70 C, against 0.19 nA before. A body tie (the pass device
+in its own n-well on MP_det's gate) would have lowered the threshold by about 70 mV more,
+and was not needed.
+
+In a copy of the extracted netlist with only the two devices resized, every one
+of the 50 samples woke, samples 1, 2 and 47 included, within 8.9 us (one-off runs
+of the wake deck, not kept). The other devices keep their draws in that copy, but
+not across a new drawing: the extraction numbers the devices afresh, and each seed
+draws for them in that order, so sample N of the drawn fix is another sample than
+sample N before it. On the drawn and extracted fix the row gives 7.44 to 8.88 us
+over its 50 samples (``signoff run signoff/bomac.toml -j 8 --out
+build/dev/full4``), and the power_up testbench 5.59 to 6.38 us over samples 1 to
+20 (``signoff sim signoff/bomac.toml power_up --corner ss_1p08V_0C --samples 20
+-j 5 --out build/dev/pu_fix1``). The bias start-up at ss_1p08V_0C moved from 6.9
+to 7.6 us. With the two devices set back to 0.15/0.13 um in a copy of the new
+extraction it was 7.6 us as well, so the redrawn wiring moved it and not the
+devices. It sets the 1 mV settling of vbpc after the switch-over, which a small
+change of the step moves by a fraction of a microsecond.

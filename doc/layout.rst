@@ -4,8 +4,8 @@ BOMAC core layout
 The core is drawn by ``layout/bomac.py`` into ``build/gds/bomac.gds`` (``make
 gds``). Every transistor is a PCell of the kit, with one instance for each
 finger of the matched arrays, and the script places and wires them for this
-core alone. The drawn macro is 198.0 um by 163.1 um. The area that counts is
-``bomac.area_um2`` from the LVS check, 32,286 um² in the run listed under
+core alone. The drawn macro is 198.6 um by 163.1 um. The area that counts is
+``bomac.area_um2`` from the LVS check, 32,387 um² in the run listed under
 Results.
 
 Floorplan
@@ -212,8 +212,8 @@ vabp to gn, lowers the margin. No shield wire is run beside the sensitive
 nets, because a shield adds its own capacitance to the node.
 
 The capacitance of each net in Magic's extraction of the present layout (the sum
-of every capacitor on the net in build/dev/full3/netlists/bomac.spice, the netlist
-that ``signoff run signoff/bomac.toml -j 8 --out build/dev/full3`` extracted on
+of every capacitor on the net in build/dev/full4/netlists/bomac.spice, the netlist
+that ``signoff run signoff/bomac.toml -j 8 --out build/dev/full4`` extracted on
 2026-12-26) against the wire load that the schematic assumed, with the figures of
 the layout before the power-transition devices (``make check`` of 2026-12-25)
 beside them:
@@ -221,16 +221,16 @@ beside them:
 =====  ==============  ========  =============  ==============================================
 Net    Extracted (fF)  Before    Assumed (fF)   Largest parts
 =====  ==============  ========  =============  ==============================================
-gp     16.2            15.2      15             vss 4.5, vdd 3.0, gn 1.7, vabp 1.5
+gp     16.3            15.2      15             vss 4.5, vdd 3.0, gn 1.7, vabp 1.5
 gn     14.3            14.1      15             vss 7.1, gp 1.7, abd 1.5, nab 1.0
-fp2    49.5            46.1      10             vdd 18.1, vss 15.4, d1 4.4, out 4.1
-fn2    57.4            56.5      10             vss 27.8, fn1 6.4, out 3.8, tail 3.6
-fn1    32.8            31.7      none           vss 11.6, fn2 6.4, tail 3.6, d1 3.4
+fp2    49.7            46.1      10             vdd 18.1, vss 15.3, d1 4.4, out 4.1
+fn2    57.2            56.5      10             vss 27.9, fn1 6.4, out 3.8, tail 3.6
+fn1    32.5            31.7      none           vss 11.6, fn2 6.4, tail 3.6, d1 3.1
 out    85.0            83.9      40             vss 71.0, fp2 4.1, fn2 3.8, nstack 2.6
 =====  ==============  ========  =============  ==============================================
 
-gp now carries 1.2 fF more than the schematic assumed; the loop rows, which run on
-this extraction, hold (gain margin 19.5 dB worst in that run, 20.2 dB before). fn1
+gp now carries 1.3 fF more than the schematic assumed; the loop rows, which run on
+this extraction, hold (gain margin 19.6 dB worst in that run, 20.2 dB before). fn1
 couples 0.52 fF into vbnc and fn2 0.20 fF. inn carries 18.2 fF, of which 2.8 fF
 goes to inp. fn2 is longer than fn1 because its riser also reaches Cc_n, and out
 because its Metal5 bar runs from the output devices to the capacitors. The risers
@@ -238,9 +238,9 @@ of fp1 and fp2 run side by side, which costs nothing measurable: in the loop dec
 of ``build/helper-l2/loop6``, removing their 3.0 fF of coupling moved the gain
 margin by 0.02 dB.
 
-vbn and vbp carry the switch-over's nets beside them: vbn 12.8 fF to refx_d and
-7.8 fF to MN_det's gate, vbp 6.7 fF to MP_det's gate and 3.5 fF to boost_bb, out
-of 147 and 52 fF. These move as the NMOS reference switches down. In an earlier
+vbn and vbp carry the switch-over's nets beside them: vbn 12.9 fF to refx_d and
+7.6 fF to MN_det's gate, vbp 6.2 fF to MP_det's gate and 3.5 fF to boost_bb, out
+of 149 and 51 fF. These move as the NMOS reference switches down. In an earlier
 form of the switch-over, taking the wiring between the switched nets and vbp or vbn
 out of the extracted netlist moved the bias start-up at ff_1p32V_70C by 0.5 us
 (doc/failures.rst); the start-up's excess over its budget is open in signoff/pending.
@@ -278,23 +278,22 @@ the drawn GDS.
 Results
 -------
 
-From the ``signoff run signoff/bomac_core.toml`` of ``make check`` on
-2026-12-25 (build/signoff/bomac_core), which ends SIGNOFF PASS, except the gain
-margin, which is from the ``signoff run signoff/bomac.toml`` of the same ``make
-check`` (build/signoff/bomac):
+From ``signoff run signoff/bomac_core.toml -j 3 --out build/dev/core1`` of
+2026-12-26, which ends SIGNOFF PASS, except the gain margin, which is from
+``signoff run signoff/bomac.toml -j 8 --out build/dev/full4`` of the same day:
 
 =============================  ===================================================
 Check                          Result
 =============================  ===================================================
 DRC (kit's KLayout deck)       no errors
 LVS (Magic and netgen)         match
-bomac.area_um2                 27,787 (178.6 um by 155.6 um)
-ugb, 20 pF, extracted core     290.2 kHz tt, 283.8 kHz ss_1p08V_0C,
-                               228.6 kHz ss_1p08V_70C, 285.4 kHz ff_1p32V_70C
-gain margin, extracted core    20.2 dB worst (tt, 5 pF)
-lu_b_max_um                    15.2 (at most 20)
+bomac.area_um2                 32,387 (198.6 um by 163.1 um)
+ugb, 20 pF, extracted core     290.1 kHz tt, 283.9 kHz ss_1p08V_0C,
+                               228.5 kHz ss_1p08V_70C, 284.8 kHz ff_1p32V_70C
+gain margin, extracted core    19.6 dB worst (tt, 5 pF)
+lu_b_max_um                    15.7 (at most 20)
 wide_space_margin_um           0.06 (at least 0), Metal2 tracks 0.30 um apart
-                               beside a 0.6 um track, against 0.24 um (Mn.e)
+                               beside a wide track, against 0.24 um (Mn.e)
 =============================  ===================================================
 
 The gain margin of the extracted core at ff_1p32V_0C is in doc/crossings.rst

@@ -687,7 +687,7 @@ def floorplan(library):
         p("MP_det_rst", 0.3, 0.13, ["vdd", "bias_low"], ["en_i"]),
         p("MP_ready", 0.3, 0.5, ["vdd", "ready"], ["bias_low"]),
         p("MP_ready_b", 0.3, 0.5, ["vdd", "ready_b"], ["ready"]),
-        p("MP_det_pass", 0.15, 0.13, ["det_g", "vbp"], ["boost_b"]),
+        p("MP_det_pass", 0.5, 0.5, ["det_g", "vbp"], ["boost_b"]),
         p("MP_det_gate_off", 0.15, 0.13, ["vdd", "det_g"], ["boost_bb"]),
         p("MP_dly", 0.5, 4, ["vdd", "dly"], ["vbp"]),
         p("MP_dinv1", 0.15, 8, ["vdd", "dly1"], ["dly"]),
@@ -696,7 +696,7 @@ def floorplan(library):
         p("MP_boost_b", 0.3, 0.5, ["vdd", "boost_b"], ["boost"]),
         p("MP_boost_bb", 0.3, 0.5, ["vdd", "boost_bb"], ["boost_b"]),
         p("MP_upx_off", 0.15, 0.13, ["vdd", "upx_g"], ["boost_bb"]),
-        p("MP_upx_pass", 0.15, 0.13, ["upx_g", "vbp"], ["boost_b"]),
+        p("MP_upx_pass", 0.5, 0.5, ["upx_g", "vbp"], ["boost_b"]),
         tap(),
         # the NMOS reference's four units and the detector's three interleaved, so that the
         # detector's threshold sees their ratio and not a gradient

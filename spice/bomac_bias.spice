@@ -40,9 +40,9 @@ XMN_refx refx_d refx_d vss vss sg13_lv_nmos w=3u l=10u ng=3
 * minimum size, since it carries only the copy's mismatch once the bias is up, and the
 * 300 nA of the units only while vbn comes up
 XMN_refx_sw vbn boost refx_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* minimum size: they move only the units' gate charge, and MP_upx_pass's own channel
-* charge is what it puts on vbp as it opens
-XMP_upx_pass upx_g boost_b vbp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* MP_upx_pass has only vbp for its gate drive, so it is 0.5/0.5 um, as MP_det_pass in
+* bomac_ready; MP_upx_off is of minimum size, since it only lifts the units' gate charge
+XMP_upx_pass upx_g boost_b vbp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMP_upx_off upx_g boost_bb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 * boost, boost_b and boost_bb come one inverter apart from the ready detector's timer
 * (bomac_ready), so the three switches act in turn: MN_refx_sw opens, then MP_upx_pass,

@@ -29,11 +29,15 @@ XMP_det_rst bias_low en_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * both off as en rises, so bias_low shares no charge with det_d then; above them, det_d
 * kept low through a 0.2 us power-down pulled bias_low through its threshold as en rose,
 * and the latch closed with vbn at 0. The latch has one state at full bias: with MP_det
-* on, MN_det still wins by 25%. The switches are of minimum size: they move only gate
-* charge, and MN_det_hold only MP_det's 300 nA for one inverter's delay.
+* on, MN_det still wins by 25%. The other switches are of minimum size: they move only
+* gate charge, and MN_det_hold only MP_det's 300 nA for one inverter's delay.
 XMN_det_pass det_ng boost vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMN_det_gate_off det_ng boost_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMP_det_pass det_g boost_b vbp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* MP_det_pass has only vbp for its gate drive, so it is long, where the PMOS threshold is
+* lowest: at 0.5/0.5 um vbp clears its |Vth| by 0.11 V at ss_1p08V_0C, the least over the
+* corners, with 4.4 mV of threshold sigma. Of minimum size it sat at threshold there, MP_det's
+* gate followed bias_low's swing, and the comparator oscillated instead of deciding.
+XMP_det_pass det_g boost_b vbp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMP_det_gate_off det_g boost_bb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN_det_hold bias_low boost_b det_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 

@@ -137,7 +137,7 @@ FIRST_FILE = {"iq": "iq.txt", "pd": "pd.txt", "loop": "loop_v0", "iout": "iout_s
               "wake": "wake.txt", "en_level": "en_level.txt", "wake_held": "wake_held.txt",
               "offset": "offset.txt",
               "follower": "follower.txt", "icmr": "icmr_dc.txt", "noise": "noise.txt",
-              "power_cycle": "power_cycle.txt"}
+              "power_cycle": "power_cycle.txt", "power_up": "power_up.txt"}
 
 
 def test_every_post_step_names_a_known_bench():

@@ -30,15 +30,12 @@ latches the release, stops the comparator and switches the NMOS reference from t
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of `signoff run signoff/bomac.toml -j 8 --out build/dev/full3` of 2026-12-26, except
-the model row, from `signoff sim signoff/bomac.toml model -j 4 --out build/dev/model3`
-of the same day, after the model testbench's deck was corrected for the power-down
-start. Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and
+of `signoff run signoff/bomac.toml -j 8 --out build/dev/full4` of 2026-12-26. Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and
 70 C; ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in LVS,
-and its UGB and own layout-rule rows hold: `signoff run signoff/bomac_core.toml -j 8
---out build/dev/core_full` ends SIGNOFF PASS. Its area is 32,286 um²
-(bomac.area_um2, 198.0 um by 163.1 um). The bomac configuration is open, because
+and its UGB and own layout-rule rows hold: `signoff run signoff/bomac_core.toml -j 3
+--out build/dev/core1` ends SIGNOFF PASS. Its area is 32,387 um²
+(bomac.area_um2, 198.6 um by 163.1 um). The bomac configuration is open, because
 the held-output wake row, the short power-down row, the fault that needs the first
 and the signal-path margin row are missed (signoff/pending).
 
@@ -46,62 +43,72 @@ and the signal-path margin row are missed (signoff/pending).
 |---|---|---|---|---|---|
 | Active supply current, follower at 0.4 V, 20 pF | at most 8 | 5.40 | uA | tt | extracted layout |
 | Active supply current at tt (own row, the wake's currents switched down) | at most 5.5 | 5.40 | uA | tt | extracted layout |
-| Active supply current, every one of 50 mismatch samples | at most 8 | 6.33 | uA | tt, sample 28 | extracted layout |
-| Active supply current, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 8 | 5.57 | uA | ss_1p08V_0C, sample 28 | extracted layout |
-| Power-down supply current, output held anywhere between the rails | at most 50 | 18.9 | nA | ff_1p32V_70C | extracted layout |
+| Active supply current, every one of 50 mismatch samples | at most 8 | 7.13 | uA | tt, sample 45 | extracted layout |
+| Active supply current, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 8 | 6.20 | uA | ss_1p08V_0C, sample 45 | extracted layout |
+| Power-down supply current, output held anywhere between the rails | at most 50 | 19.0 | nA | ff_1p32V_70C | extracted layout |
 | Unity-gain bandwidth, unity-gain loop, 20 pF | at least 150 | 228.5 | kHz | ss_1p08V_70C | extracted layout |
 | Phase margin in unity-gain feedback, 5 to 30 pF | at least 55 | 79.6 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.5 | dB | tt, 5 pF | extracted layout |
+| Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.6 | dB | tt, 5 pF | extracted layout |
 | Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
 | Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 255 | uA | ss_1p08V_70C | extracted layout |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.43 | us | ss_1p08V_70C | extracted layout |
-| Bias start-up from power-down | at most 20 | 7.78 | us | ss_1p08V_70C | extracted layout |
-| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.79 | mV | tt | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.47 | us | ss_1p08V_70C | extracted layout |
+| Wake-up, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 20 | 8.88 | us | ss_1p08V_0C, sample 22 | extracted layout |
+| Bias start-up from power-down | at most 20 | 8.33 | us | ff_1p32V_70C | extracted layout |
+| Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.94 | mV | tt | extracted layout |
 | Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.11 | mV | tt | extracted layout |
 | Follower error, the same at every corner | at most 5 | 1.73 | mV | ff_1p32V_70C | extracted layout |
 | Largest input error over 0 V to VDD - 0.65 V | at most 5 | 1.27 | mV | ff_1p32V_70C | extracted layout |
 | Unity-gain bandwidth at both ends of the input range | at least 150 | 228.0 | kHz | ss_1p08V_70C | extracted layout |
 | Phase margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 55 | 80.8 | deg | ff_1p32V_70C, 30 pF | extracted layout |
-| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.5 | dB | tt, 5 pF | extracted layout |
-| Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.34 | uA | ff_1p32V_70C | extracted layout |
-| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 9.46 (8.87 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
-| Short power-downs of 0.2, 1 and 5 us, largest deviation of a held output (own row) | at most 4 | 10.95 (10.45 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
-| Least Vds - Vdsat over the signal path, follower at 0.4 V (own row) | at least 50 | 9.9 (31.5 at tt) | mV | ff_1p32V_70C, MP_mir2, missed | extracted layout |
+| Gain margin with 20 kOhm at 0.15 V and VDD - 0.65 V (own row) | at least 10 | 19.6 | dB | tt, 5 pF | extracted layout |
+| Supply current with en held at any level from 0 V to VDD (own row) | at most 8 | 7.31 | uA | ff_1p32V_70C | extracted layout |
+| Held-output wake, excursion beyond the span from the held value to 0.4 V (own row) | at most 4 | 9.34 (8.91 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
+| Short power-downs of 0.2, 1 and 5 us, largest deviation of a held output (own row) | at most 4 | 10.66 (10.50 at tt) | mV | ss_1p08V_70C, missed | extracted layout |
+| Least Vds - Vdsat over the signal path, follower at 0.4 V (own row) | at least 50 | 10.0 (31.5 at tt) | mV | ff_1p32V_70C, MP_mir2, missed | extracted layout |
 | Open-loop DC gain, 20 pF (stretch) | at least 90 | 77.9 (82.0 at tt) | dB | ff_1p32V_70C, missed | extracted layout |
 | Input noise at 1 kHz (stretch) | at most 250 | 259 (229 at tt) | nV/rtHz | ss_1p08V_70C, missed | extracted layout |
-| Verilog-A model against the transistors, UGB error | at most 15 | 0.55 | % | ff_1p32V_70C | model against extracted layout |
+| Verilog-A model against the transistors, UGB error | at most 15 | 0.56 | % | ff_1p32V_70C | model against extracted layout |
 | Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 15.7 | um | | drawn layout (bomac_core run) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run) |
 
-The same run's wake testbench gives the bias start-up as 7.3, 6.9, 7.8 and 7.7 us
-and the wake-up as 7.3, 8.3, 8.4 and 6.6 us at tt, ss_1p08V_0C, ss_1p08V_70C and
+The same run's wake testbench gives the bias start-up as 7.7, 7.6, 8.1 and 8.3 us
+and the wake-up as 7.3, 8.2, 8.5 and 6.7 us at tt, ss_1p08V_0C, ss_1p08V_70C and
 ff_1p32V_70C. The bias start-up misses its 6 us budget: three microseconds after the
 release, the NMOS reference switches from 400 nA down to 100 nA, and vbn settles within
 1 mV only microseconds later (5.2 to 6.2 us with that switch-over held off in copies
-of the same netlist). Its en_level testbench gives VIH of 0.79, 0.75, 0.73 and 0.82 V
-and VIL of 0.38, 0.30, 0.33 and 0.46 V. On entering power-down the held output now
+of the netlist of build/dev/full3, the drawing before the last). Its en_level testbench gives VIH of 0.79, 0.75, 0.72 and 0.82 V
+and VIL of 0.38, 0.31, 0.33 and 0.46 V. On entering power-down the held output now
 moves by a spike of 5 to 11 mV that returns within about 0.1 us, and rests -1.6,
-+0.7, -1.0 and -3.6 mV off (wake_held's entry_step_mv; 25 to 29 mV low before); on
-waking after 1 ms it comes back within 1% of 0.4 V in 3.8 to 5.2 us, with the
++0.9, -1.1 and -3.7 mV off (wake_held's entry_step_mv; 25 to 29 mV low before); on
+waking after 1 ms it comes back within 1% of 0.4 V in 3.9 to 5.1 us, with the
 excursions of the table, which the release's dip sets (doc/failures.rst, The wake's
 current and short power-downs). The power_cycle testbench gives the same deviation
 for off times of 0.2, 1 and 5 us. The vds_margin testbench finds the top mirror
-(MP_mir2) closest to its Vdsat at every corner: 31.5, 43.2, 49.5 and 9.9 mV.
+(MP_mir2) closest to its Vdsat at every corner: 31.5, 43.2, 49.5 and 10.0 mV.
 
 The rows idd_active_mismatch_cold and the loop under mismatch at ss_1p08V_0C come
 from this repository's benches with the bench start (benches/start.spice), which
 settles each sample from rest and starts the operating point from there, because
 from the solver's default start a quarter of the samples there fell back to a
 transient operating point (design review, case 25). In the run above every one of
-the 50 samples gives a value, 4.28 to 5.57 uA, and `signoff sim signoff/bomac.toml
+the 50 samples gives a value, 4.28 to 6.20 uA, and `signoff sim signoff/bomac.toml
 loop --corner ss_1p08V_0C --samples 20 --at cload=30p -j 8 --out
-build/dev/loop_cold20b` of 2026-12-26 gives every sample its margins: at least 78.7
-deg and 19.5 dB, and 81.8 deg and 29.7 dB with 20 kOhm.
+build/dev/loop_cold20c` of 2026-12-26 gives every sample its margins: at least 78.1
+deg and 18.5 dB, and 82.0 deg and 30.7 dB with 20 kOhm.
+
+The row wake_up_mismatch_cold wakes the core under 50 fixed-seed mismatch samples at
+ss_1p08V_0C, where the switches that pass vbp to the bias-ready detector and the NMOS
+reference have least drive; every sample wakes, in 7.44 to 8.88 us in the run above.
+The power_up testbench ramps the supply and the reference up in 1 us with en tied to
+vdd. It is not a row: `signoff sim signoff/bomac.toml power_up --corner ss_1p08V_0C
+--samples 20 -j 5 --out build/dev/pu_fix1` of 2026-12-26 brings out within 1% of
+0.4 V 5.59 to 6.38 us after the supply's midpoint in each of the 20 samples
+(doc/failures.rst, Waking under mismatch at ss_1p08V_0C).
 
 With 20 fixed-seed mismatch samples at tt on the extracted core, the gain margin
-at 5 pF stays between 18.4 and 20.7 dB and the phase margin between 81.3 and
+at 5 pF stays between 18.7 and 21.3 dB and the phase margin between 81.0 and
 82.4 deg (`signoff sim signoff/bomac.toml loop --corner tt --samples 20 --at
-cload=5e-12 -j 6 --out build/dev/loopmc5c` of 2026-12-26; 19.6 to 20.9 dB and 81.4 to
+cload=5e-12 -j 8 --out build/dev/loopmc5d` of 2026-12-26; 19.6 to 20.9 dB and 81.4 to
 82.4 deg before the power-transition work, build/lead/loopmc5b).
 
 Of the planted faults of the bomac configuration, tail is caught by ugb and

@@ -7,6 +7,9 @@ Vdd vdd 0 {vdd}
 Vbias_supply bias_supply 0 {vdd}
 Iref bias_supply ibias 100n
 
+* the most capacitance that the datasheet allows on ibias
+Xcibias ibias 0 bench_cap c=0.5p
+
 * enable rises at 5 us with a 10 ns edge
 Ven en_source 0 pwl(0 0 5u 0 5.01u {vdd})
 Xren en_source en 0 bench_res r=1k

@@ -220,7 +220,8 @@ PLOTS = [
      "Follower with a 1 kHz sine from 0.15 V to VDD - 0.65 V into 20 pF and 20 kOhm to VDD/2, "
      "third period. Input and output at tt, and the error at each locked corner."),
     ("datasheet_wake.png", "corners", plot_wake,
-     "Wake-up of the follower at 0.4 V with 20 pF, output starting at 0 V, enable rising at 5 us."),
+     "Wake-up of the follower at 0.4 V with 20 pF, output starting at 0 V, 0.5 pF from ibias to vss, "
+     "enable rising at 5 us."),
     ("datasheet_iout.png", "iout_sweep", plot_iout,
      "Output current against the output voltage, open loop with 50 mV input overdrive, "
      "sourced and sunk. The dashed line is the specification's limit."),

@@ -48,10 +48,10 @@ CHARACTERISTICS = [
      ("statistic", "offset_sigma")),
     ("Input noise density", "1 kHz, follower at 0.4 V, 20 pF, 1 kOhm source included",
      ("row", "noise_1k")),
-    ("Wake-up time", "en edge to within 1% of 0.4 V, follower, 20 pF, out from 0 V",
-     ("row", "wake_up")),
-    ("Bias start-up time", "en edge to every bias gate within 1 mV of its final value",
-     ("row", "bias_startup")),
+    ("Wake-up time", "en edge to within 1% of 0.4 V, follower, 20 pF, out from 0 V, "
+     "0.5 pF from ibias to vss", ("row", "wake_up")),
+    ("Bias start-up time", "en edge to every bias gate within 1 mV of its final value, "
+     "0.5 pF from ibias to vss", ("row", "bias_startup")),
     ("Wake from a held output, excursion", "follower settled at 0.4 V with 20 pF, 1 ms of "
      "power-down, then en high; out beyond the span from its value at the edge to 0.4 V",
      ("row", "wake_held_excursion")),

@@ -67,27 +67,38 @@ of the two capacitors lie on TopMetal1, so a chip wire should not cross them.
 Operating conditions
 --------------------
 
-=========================  =====  ====  ==========  ====
-Condition                  Min    Typ   Max         Unit
-=========================  =====  ====  ==========  ====
-Supply voltage (VDD)       1.08   1.2   1.32        V
-Temperature                0      27    70          C
-Load capacitance           5      20    30          pF
-Resistive load to VDD/2    20                       kOhm
-Bias reference into ibias         100               nA
-Input common-mode range    0            VDD - 0.65  V
-en high level              0.85         VDD         V
-en low level                      0                 V
-=========================  =====  ====  ==========  ====
+=========================  =======  ====  ==========  ====
+Condition                  Min      Typ   Max         Unit
+=========================  =======  ====  ==========  ====
+Supply voltage (VDD)       1.08     1.2   1.32        V
+Temperature                0        27    70          C
+Load capacitance           5        20    30          pF
+Resistive load to VDD/2    20                         kOhm
+Bias reference into ibias           100               nA
+Capacitance on ibias                      0.5         pF
+Input common-mode range    0              VDD - 0.65  V
+en high level              0.7 VDD        VDD         V
+en low level                        0                 V
+=========================  =======  ====  ==========  ====
 
 The buffer is specified at 20 pF, and its stability is shown from 5 to 30 pF.
 en is a static CMOS level with no clock. Its input is a Schmitt trigger whose
 crowbar current is starved, so a slow edge or a level held anywhere between the
 rails draws no more than the active supply current (see the characteristics).
-The en high level above leaves 30 mV beyond the largest VIH of the four locked
-corners in the run below. The power-down current is specified with en at 0 V:
+The en high level is the largest VIH of the en_level testbench as a fraction of VDD.
+The power-down current is specified with en at 0 V:
 it rises as en nears VIL (78 nA with en at 0.33 V at ff_1p32V_70C, a schematic
 run of the review listed in signoff/pending), so drive en to vss when low.
+
+The ibias pin is pulled to vss in power-down, and on every wake the 100 nA
+reference must charge whatever capacitance hangs on the pin before the bias comes
+up. With 0.5 pF from ibias to vss the wake-up at the four locked corners is 10.0,
+11.6, 11.4 and 8.6 us at tt, ss_1p08V_0C, ss_1p08V_70C and ff_1p32V_70C, which is
+1.9 to 3.4 us longer than with the bare pin (wake testbench, ``signoff run
+signoff/bomac.toml -j 8 --out build/dev/full5`` with 0.5 pF and ``--out
+build/dev/full4`` without, both of 2026-12-26). A reference routed across the chip
+or brought in through a pad can carry more than 0.5 pF, so it must be kept short or
+buffered. The wake-up and bias start-up figures below are with 0.5 pF on ibias.
 
 Electrical characteristics
 --------------------------

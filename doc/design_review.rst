@@ -437,10 +437,16 @@ attempts behind each fix.
        ss_1p08V_0C, ss_1p08V_70C and ff_1p32V_70C, the same for each off time;
        at the end of the 5 us window out sits -3.6 to +0.9 mV off. Missed after
        four recorded attempts; open in signoff/pending.
-   * - Waking under mismatch at ss_1p08V_0C, 3 of 50 samples never released the clamps.
+   * - Waking under mismatch at ss_1p08V_0C: 3 of 50 samples never released.
      - serious
      - MP_det_pass and MP_upx_pass at 0.5/0.5 um, with 0.11 V of drive at least.
-     - Row wake_up_mismatch_cold: 7.4 to 8.9 us (build/dev/full4).
+     - Row wake_up_mismatch_cold: 10.9 to 12.6 us with 0.5 pF on ibias
+       (build/dev/full5).
+   * - Reviewer: the datasheet's en high level of 0.85 V lies below VIH at 1.32 V,
+       0 C, and no ibias capacitance is given.
+     - minor
+     - 0.7 VDD; at most 0.5 pF on ibias.
+     - Wake rows at 0.5 pF on ibias (build/dev/full5).
 
 Room for the signal path
 ------------------------

@@ -831,3 +831,23 @@ to 7.6 us. With the two devices set back to 0.15/0.13 um in a copy of the new
 extraction it was 7.6 us as well, so the redrawn wiring moved it and not the
 devices. It sets the 1 mV settling of vbpc after the switch-over, which a small
 change of the step moves by a fraction of a microsecond.
+
+Datasheet
+---------
+
+**The least en high level lay below VIH at 1.32 V and 0 C.** The datasheet gave
+0.85 V, 30 mV above the largest VIH at the four locked corners. VIH rises with the
+supply and falls with temperature, and no locked corner sits at 1.32 V and 0 C. A
+review of the datasheet found VIH of 0.855 to 0.875 V at 1.32 V with ss and tt at
+0 C and ss at 70 C, and a buffer that never woke with en brought slowly to 0.85 V
+there (not rerun here). The datasheet now gives 0.7 VDD, the upper end of VIH in
+the pin table.
+
+**No capacitance was allowed for on ibias.** The pin is pulled to vss in
+power-down, so the 100 nA reference recharges whatever hangs on it at every wake,
+while the wake testbench drove the bare pin. With 0.5 pF from ibias to vss the
+wake-up is 1.9 to 3.4 us longer at the four locked corners (10.0, 11.6, 11.4 and
+8.6 us in ``signoff run signoff/bomac.toml -j 8 --out build/dev/full5``, against
+7.3, 8.2, 8.5 and 6.7 us in build/dev/full4). The datasheet now allows at most
+0.5 pF on ibias, and the wake testbench carries that much, so the wake-up, bias
+start-up and wake_up_mismatch_cold rows are judged at it.

@@ -30,8 +30,9 @@ latches the release, stops the comparator and switches the NMOS reference from t
 
 Every row is simulated on the core as drawn by layout/bomac.py and extracted by
 Magic (wiring capacitance), with the figures taken, rounded, from spec/table.md
-of `signoff run signoff/bomac.toml -j 8 --out build/dev/full4` of 2026-12-26. Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and
-70 C; ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
+of `signoff run signoff/bomac.toml -j 8 --out build/dev/full5` of 2026-12-26.
+Worst is the worst value over the four corners (tt; ss at 1.08 V, 0 C and 70 C;
+ff at 1.32 V, 70 C) and, where a row names them, the loads. The drawn core
 passes the kit's KLayout DRC deck with no error and matches its schematic in LVS,
 and its UGB and own layout-rule rows hold: `signoff run signoff/bomac_core.toml -j 3
 --out build/dev/core1` ends SIGNOFF PASS. Its area is 32,387 um²
@@ -51,9 +52,9 @@ and the signal-path margin row are missed (signoff/pending).
 | Gain margin, 5 to 30 pF, at the worst phase crossing | at least 10 | 19.6 | dB | tt, 5 pF | extracted layout |
 | Output current sourced, 150 mV below VDD, 50 mV overdrive | at least 50 | 106 | uA | ss_1p08V_70C | extracted layout |
 | Output current sunk, 150 mV above VSS, 50 mV overdrive | at least 50 | 255 | uA | ss_1p08V_70C | extracted layout |
-| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V | at most 20 | 8.47 | us | ss_1p08V_70C | extracted layout |
-| Wake-up, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 20 | 8.88 | us | ss_1p08V_0C, sample 22 | extracted layout |
-| Bias start-up from power-down | at most 20 | 8.33 | us | ff_1p32V_70C | extracted layout |
+| Wake-up to within 1% of 0.4 V, 20 pF, output from 0 V, 0.5 pF on ibias | at most 20 | 11.63 | us | ss_1p08V_0C | extracted layout |
+| Wake-up, the same, every one of 50 mismatch samples at ss_1p08V_0C (own row) | at most 20 | 12.56 | us | ss_1p08V_0C, sample 28 | extracted layout |
+| Bias start-up from power-down, 0.5 pF on ibias | at most 20 | 11.07 | us | ss_1p08V_70C | extracted layout |
 | Input offset sigma, 50 fixed-seed mismatch samples | at most 4 | 0.94 | mV | tt | extracted layout |
 | Follower error, 1 kHz, 0.15 V to VDD - 0.65 V, 20 pF and 20 kOhm, tt | at most 5 | 1.11 | mV | tt | extracted layout |
 | Follower error, the same at every corner | at most 5 | 1.73 | mV | ff_1p32V_70C | extracted layout |
@@ -71,13 +72,17 @@ and the signal-path margin row are missed (signoff/pending).
 | Farthest N+ active from a substrate tie (LU.b, own measurement) | at most 20 | 15.7 | um | | drawn layout (bomac_core run) |
 | Least spacing beside wide lines less the rule (own measurement) | at least 0 | 0.060 | um | Metal2 | drawn layout (bomac_core run) |
 
-The same run's wake testbench gives the bias start-up as 7.7, 7.6, 8.1 and 8.3 us
-and the wake-up as 7.3, 8.2, 8.5 and 6.7 us at tt, ss_1p08V_0C, ss_1p08V_70C and
-ff_1p32V_70C. The bias start-up misses its 6 us budget: three microseconds after the
-release, the NMOS reference switches from 400 nA down to 100 nA, and vbn settles within
-1 mV only microseconds later (5.2 to 6.2 us with that switch-over held off in copies
-of the netlist of build/dev/full3, the drawing before the last). Its en_level testbench gives VIH of 0.79, 0.75, 0.72 and 0.82 V
-and VIL of 0.38, 0.31, 0.33 and 0.46 V. On entering power-down the held output now
+The same run's wake testbench, with 0.5 pF from ibias to vss, the most that the
+datasheet allows, gives the bias start-up as 10.4, 11.0, 11.1 and 10.3 us and the
+wake-up as 10.0, 11.6, 11.4 and 8.6 us at tt, ss_1p08V_0C, ss_1p08V_70C and
+ff_1p32V_70C. With the bare pin they were 7.7, 7.6, 8.1 and 8.3 us and 7.3, 8.2, 8.5
+and 6.7 us (build/dev/full4), since the reference must first charge the pin. The
+bias start-up misses its 6 us budget even with the bare pin: three microseconds
+after the release, the NMOS reference switches from 400 nA down to 100 nA, and vbn
+settles within 1 mV only microseconds later (5.2 to 6.2 us with that switch-over
+held off in copies of the netlist of build/dev/full3, the drawing before the last).
+Its en_level testbench gives VIH of 0.79, 0.75, 0.72 and 0.82 V and VIL of 0.38,
+0.31, 0.33 and 0.46 V. On entering power-down the held output now
 moves by a spike of 5 to 11 mV that returns within about 0.1 us, and rests -1.6,
 +0.9, -1.1 and -3.7 mV off (wake_held's entry_step_mv; 25 to 29 mV low before); on
 waking after 1 ms it comes back within 1% of 0.4 V in 3.9 to 5.1 us, with the
@@ -98,9 +103,10 @@ deg and 18.5 dB, and 82.0 deg and 30.7 dB with 20 kOhm.
 
 The row wake_up_mismatch_cold wakes the core under 50 fixed-seed mismatch samples at
 ss_1p08V_0C, where the switches that pass vbp to the bias-ready detector and the NMOS
-reference have least drive; every sample wakes, in 7.44 to 8.88 us in the run above.
+reference have least drive; every sample wakes, in 10.90 to 12.56 us in the run above
+with 0.5 pF on ibias (7.44 to 8.88 us with the bare pin, build/dev/full4).
 The power_up testbench ramps the supply and the reference up in 1 us with en tied to
-vdd. It is not a row: `signoff sim signoff/bomac.toml power_up --corner ss_1p08V_0C
+vdd and nothing on ibias. It is not a row: `signoff sim signoff/bomac.toml power_up --corner ss_1p08V_0C
 --samples 20 -j 5 --out build/dev/pu_fix1` of 2026-12-26 brings out within 1% of
 0.4 V 5.59 to 6.38 us after the supply's midpoint in each of the 20 samples
 (doc/failures.rst, Waking under mismatch at ss_1p08V_0C).
@@ -170,7 +176,7 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 | vss | ground | ground and substrate |
 | inp, inn | input | 0 V to VDD - 0.65 V |
 | out | output | within 150 mV of each rail at 50 uA; floating when en is low |
-| ibias | input | 100 nA sunk into the pin from the bench reference |
+| ibias | input | 100 nA sunk into the pin from the bench reference, at most 0.5 pF on the pin |
 | en | input | active high on vdd, Schmitt input: VIH 0.62 to 0.70 VDD, VIL 0.28 to 0.35 VDD (en_level bench, extracted layout, make check of 2026-12-25) |
 
 ## Layout of the tree

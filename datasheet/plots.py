@@ -114,7 +114,7 @@ def plot_wake(runs, corners):
     axes.set_xlim(0, 20)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("Wake-up, follower at 0.4 V, 20 pF, enable rising at 5 us", fontsize=10)
+    axes.set_title("Wake-up, follower at 0.4 V, 20 pF, 0.5 pF on ibias, en rising at 5 us", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     return fig

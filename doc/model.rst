@@ -89,7 +89,7 @@ Imax, Vknee        model_stage, out held 0.15 V and 0.3 V      the exponential k
                    from each rail, 50 mV overdrive             currents
 Iq, Ipd, rbias     model_tran                                  supply current awake and asleep,
                                                                reference voltage
-tau_wake           wake testbench                              area above the slowest bias gate's
+tau_wake           wake testbench, 0.5 pF on ibias             area above the slowest bias gate's
                                                                normalised rise after the en edge
 =================  ==========================================  =====================================
 
@@ -104,8 +104,8 @@ in model_tran, and prints its figures beside the transistors'.
 Agreement
 ---------
 
-From the model testbench in ``signoff run signoff/bomac.toml -j 3 --out
-build/lead/final9`` of 2026-12-25, on the extracted core. The row model_ugb holds
+From the model testbench in ``signoff run signoff/bomac.toml -j 8 --out
+build/dev/full5`` of 2026-12-26, on the extracted core. The row model_ugb holds
 the model's unity-gain bandwidth within 15 % of the transistors' at every corner.
 
 The close agreement on UGB is partly built in. A0 and p1 are carried over from the
@@ -114,29 +114,27 @@ fit, the Verilog-A and how much the poles lumped into p2 move the unity crossing
 
 Each cell gives the model's figure, then the transistors'. The unloaded DC gain,
 Iq and the power-down current are parameters taken over unchanged, so they agree
-by construction (82.7 dB, 5.33 uA and 0.60 nA at tt, the last in build/lead/model7,
-after the model's split of the output current between the rails was made to leak
-0.5 pA instead of the 0.5 nA that final9's model still drew). The others come out of the model's own runs. A0 sink and A0 source
+by construction (82.0 dB, 5.40 uA and 1.18 nA at tt). The others come out of the model's own runs. A0 sink and A0 source
 are the loop testbench's DC gains with 20 kOhm to VDD/2 and the output at 0.15 V
 and at VDD - 0.65 V.
 
-============  =============  =========  ===========  =============  ===========  ============  ==============
-Corner        UGB (kHz)      Error (%)  PM (deg)     Slew (V/us)    Wake (us)    A0 sink (dB)  A0 source (dB)
-============  =============  =========  ===========  =============  ===========  ============  ==============
-tt            290.6 / 289.7  0.29       82.1 / 81.1  0.102 / 0.109  7.04 / 7.09  67.1 / 66.8   57.4 / 58.7
-ss_1p08V_0C   282.7 / 283.6  0.34       81.0 / 81.1  0.094 / 0.100  7.85 / 7.35  68.6 / 68.4   59.3 / 63.5
-ss_1p08V_70C  228.0 / 228.3  0.13       82.1 / 82.0  0.087 / 0.095  8.09 / 8.15  64.9 / 64.6   56.5 / 60.0
-ff_1p32V_70C  282.9 / 280.7  0.79       82.4 / 80.4  0.105 / 0.114  6.39 / 7.26  58.4 / 58.0   48.6 / 53.6
-============  =============  =========  ===========  =============  ===========  ============  ==============
+============  =============  =========  ===========  =============  =============  ============  ==============
+Corner        UGB (kHz)      Error (%)  PM (deg)     Slew (V/us)    Wake (us)      A0 sink (dB)  A0 source (dB)
+============  =============  =========  ===========  =============  =============  ============  ==============
+tt            290.9 / 290.1  0.26       81.9 / 80.8  0.102 / 0.109  9.42 / 10.02   65.7 / 65.5   55.9 / 57.5
+ss_1p08V_0C   282.7 / 283.9  0.44       80.6 / 80.7  0.094 / 0.099  10.54 / 11.63  67.9 / 67.8   58.7 / 63.2
+ss_1p08V_70C  228.0 / 228.5  0.22       81.9 / 81.7  0.087 / 0.095  10.83 / 11.36  63.5 / 63.3   55.2 / 59.1
+ff_1p32V_70C  286.4 / 284.8  0.56       81.9 / 80.3  0.108 / 0.117  8.47 / 8.58    62.4 / 62.1   52.9 / 57.4
+============  =============  =========  ===========  =============  =============  ============  ==============
 
 The two-pole fit puts every pole above p2 into p2, so the model's phase margin is up
 to 2 deg high, and it has no gain margin (its phase never reaches -180 deg). Its slew
 rate is 5 to 8 % low. Islew is read from the transistors' slope between 20 and 80 %
 of a 0.25 V step, where their pair has not fully switched either, and the model's
 tanh then slows the same span a second time. The model's gain with the load follows the transistors' within
-0.4 dB at 0.15 V, where Iqo is read, but is 1.2 to 5.0 dB low at VDD - 0.65 V. The
+0.3 dB at 0.15 V, where Iqo is read, but is 1.6 to 4.5 dB low at VDD - 0.65 V. The
 model has no term for the input level, and the cause of that difference has not been
-traced. The lag reproduces the wake-up within 0.9 us, although the transistors'
+traced. The lag reproduces the wake-up within 1.1 us, with 0.5 pF on ibias, although the transistors'
 output waits about 3 us for the bias network before it moves, while
 the model's starts at once and slews more slowly at first.
 

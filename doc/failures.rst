@@ -810,9 +810,14 @@ which a hanging sample still has, so no row had shown it.
 The fix makes both pass devices 0.5/0.5 um. This kit's PMOS threshold falls with
 length: with the bulk on vdd at ss_1p08V_0C it is 0.62 V at 0.15/0.13 um, 0.53 V at
 0.15/0.5 um and 0.50 V at 0.5/0.5 um. Over tt, ss, ff, sf and fs at 1.08 and
-1.32 V and 0, 27 and 70 C, vbp now clears the threshold by 0.11 V at least (at
+1.32 V and 0, 27 and 70 C, with vbp from a lone 0.5/2 um diode at 100 nA (one-off
+operating points), vbp now clears the threshold by 0.11 V at least (at
 ss, 1.08 V, 0 C), against 15 mV short before, and the threshold sigma is 4.4 mV.
-The device's resistance at that point is about 100 kOhm. Off, it leaks 0.10 nA
+In the wake testbench itself at ss_1p08V_0C, with the model's threshold saved from
+the transient until the release, vbp clears it by 109 mV for MP_det_pass and MP_upx_pass
+without mismatch, and by at least 98.6 and 95.5 mV over the 50 samples of the row
+(copies of the wake decks of build/dev/full5 with the saves added, one-off runs not
+kept). The device's resistance at that point is about 100 kOhm. Off, it leaks 0.10 nA
 into vbp at ff, 1.32 V, 70 C, against 0.19 nA before. A body tie (the pass device
 in its own n-well on MP_det's gate) would have lowered the threshold by about 70 mV more,
 and was not needed.
@@ -828,7 +833,7 @@ build/dev/full4``), and the power_up testbench 5.59 to 6.38 us over samples 1 to
 20 (``signoff sim signoff/bomac.toml power_up --corner ss_1p08V_0C --samples 20
 -j 5 --out build/dev/pu_fix1``). The bias start-up at ss_1p08V_0C moved from 6.9
 to 7.6 us. With the two devices set back to 0.15/0.13 um in a copy of the new
-extraction it was 7.6 us as well, so the redrawn wiring moved it and not the
+extraction (a one-off run, not kept) it was 7.6 us as well, so the redrawn wiring moved it and not the
 devices. It sets the 1 mV settling of vbpc after the switch-over, which a small
 change of the step moves by a fraction of a microsecond.
 

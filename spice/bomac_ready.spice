@@ -35,8 +35,9 @@ XMN_det_pass det_ng boost vbn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMN_det_gate_off det_ng boost_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * MP_det_pass has only vbp for its gate drive, so it is long, where the PMOS threshold is
 * lowest: at 0.5/0.5 um vbp clears its |Vth| by 0.11 V at ss_1p08V_0C, the least over the
-* corners, with 4.4 mV of threshold sigma. Of minimum size it sat at threshold there, MP_det's
-* gate followed bias_low's swing, and the comparator oscillated instead of deciding.
+* corners, and by 95 mV or more in every mismatch sample there, with 4.4 mV of threshold
+* sigma. Of minimum size it sat at threshold there, MP_det's gate followed bias_low's swing,
+* and the comparator oscillated instead of deciding.
 XMP_det_pass det_g boost_b vbp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMP_det_gate_off det_g boost_bb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMN_det_hold bias_low boost_b det_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1

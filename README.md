@@ -199,7 +199,8 @@ two inverters, so there is no RTL, logic testbench or digital flow.
 
 Every signal-path device is in saturation at every corner, with its Vds at least
 10 mV above the model's Vdsat on the extracted core (MP_mir2 at ff_1p32V_70C, row
-vds_margin_mv), and 32 mV at tt, 20.7 mV in the worst of 20 mismatch samples there
-(build/dev/vdsmc). That is less than the 50 mV that the design review asks for, and
+vds_margin_mv, build/dev/full5), and 32 mV at tt, 17.1 mV in the worst of 20 mismatch
+samples there, on MN_sink2 (`signoff sim signoff/bomac.toml vds_margin --corner tt
+--samples 20 -j 4 --out build/dev/vdsmc2` of 2026-12-26). That is less than the 50 mV that the design review asks for, and
 signoff/pending gives the reason. doc/design_review.rst lists the plan's faults and the
 rows that cover them, and doc/failures.rst the failures met on the way.
